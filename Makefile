@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile  Build and check the vaultflop cell library
+# ============================================================================
+
+PYTHON   ?= python3.11
+VENV      = .venv
+VENV_HDL  = .venv-hdl
+PY        = $(VENV)/bin/python
+PY_HDL    = $(VENV_HDL)/bin/python
+CONFIG    = signoff/vaultflop.toml
+
+CELLS     = $(sort $(basename $(notdir $(wildcard cells/*.stick))))
+
+export PYTHONDONTWRITEBYTECODE = 1
+
+.PHONY: all venv cells extract lib verilog block datasheet update check clean
+
+all: cells extract
+
+# ----------------------------------------------------------------------------
+# Virtual environments
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/.done $(VENV_HDL)/.done
+
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# A failed hdl21 install leaves no marker, and the netlist step then falls
+# back to the plain writer.
+$(VENV_HDL)/.done: requirements-hdl.txt
+	rm -rf $(VENV_HDL)
+	$(PYTHON) -m venv $(VENV_HDL)
+	if $(VENV_HDL)/bin/pip install --quiet --no-cache-dir -r requirements-hdl.txt; then touch $@; \
+	else echo "warning: hdl21 did not install, the plain SPICE writer takes over" >&2; fi
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+cells: venv
+	rm -rf build/spice build/gds build/lef
+	if [ -f $(VENV_HDL)/.done ]; then $(PY_HDL) -m vaultflop.netlist --out build/spice $(CELLS); \
+	else $(PY) -m vaultflop.netlist --fallback --out build/spice $(CELLS); fi
+	$(PY) -m vaultflop.layout --gds build/gds --lef build/lef $(CELLS)
+
+extract: cells
+	signoff extract $(CONFIG) $(CELLS)
+
+lib verilog block datasheet:
+	@echo "make $@: this view is not part of the library yet (see signoff/pending)" >&2
+	@false
+
+# CI never runs this target, so a stale committed view fails [[rebuilt]].
+update: cells
+	cp build/spice/*.spice cells/
+	cp build/lef/*.lef lef/
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+check: venv
+	$(PY) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+# vaultflop
+
+vaultflop is a library of radiation-hardened 3.3 V standard cells for the IHP SG13G2 process. Every transistor is a thick-oxide sg13_hv_nmos or sg13_hv_pmos, and the cells sit in a row template of their own (site vf_hv_site, 0.48 by 7.14 um) that does not abut the kit's sg13g2_stdcell rows. The central cell is vf_dicedfs_1, a DICE flip-flop whose asynchronous set is split into two paths, S1 and S2, each reaching only its own half of the DICE. The library is proved inside vf_csr16, a 16-bit control and status register placed and routed in OpenROAD.
+
+## 1. Setting up
+
+Two commands do all set-up on a fresh clone.
+
+```
+make          # venvs, netlists, layouts, LEF and extraction under build/
+make check    # pytest, then signoff run signoff/vaultflop.toml
+```
+
+The machine must provide Python 3.11, the SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `make` creates two virtual environments from pinned requirement files: `.venv` (klayout, numpy, pytest) and `.venv-hdl` (hdl21 and ihp-hdl21 7.0.0, which write the schematics). If hdl21 does not install or fails to netlist a cell, the plain SPICE writer in `vaultflop/netlist/spice.py` takes over and writes the same file.
+
+## 2. Sign-off
+
+`signoff` is a tool the project needs. It judges what the build has made: DRC in the kit's deck on each cell, on abutted cells and on the routed block, LVS against the schematic, extraction, LEF, Liberty against fresh ngspice runs, rebuilt views and the specification rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints on every run.
+
+The specification's limits are in `signoff/vaultflop.limits.toml`, an exact copy of the locked file, and the project's own settings are in `signoff/vaultflop.toml`.
+
+## 3. Cells
+
+The table below lists the cells of release 0.1 and 0.2. A cell whose files are missing fails sign-off and keeps its rows on the open list until it is built.
+
+| cell          | function                       | size (um)     | status                      |
+|---------------|--------------------------------|---------------|-----------------------------|
+| vf_inv_1      | Y = !A                         | 1.92 x 7.14   | drawn, DRC and LVS clean    |
+| vf_buf_4      | X = A, four times drive        | 6.72 x 7.14   | drawn, DRC and LVS clean    |
+| vf_tie        | HI = 1, LO = 0                 | 1.92 x 7.14   | drawn, DRC and LVS clean    |
+| vf_tap        | NWell and substrate ties       | 1.44 x 7.14   | drawn, DRC and LVS clean    |
+| vf_fill_1     | filler, one site               | 0.48 x 7.14   | drawn, DRC and LVS clean    |
+| vf_dicedfs_1  | DICE flip-flop, split set      |               | not built                   |
+| vf_dicedfs1_1 | DICE flip-flop, one set line   |               | not built                   |
+| vf_maj3_1     | majority of three              |               | not built                   |
+| vf_setflt_1   | Schmitt-trigger set filter     |               | not built                   |
+
+None of the cells has Liberty or a Verilog model yet, so `make lib`, `make verilog`, `make block` and `make datasheet` stop with a message.
+
+## 4. Sources
+
+Each cell has two independent descriptions, so that LVS compares two sources and never one with itself.
+
+| file                     | holds                                                          |
+|--------------------------|----------------------------------------------------------------|
+| vaultflop/cells/NAME.py  | schematic in hdl21                                             |
+| cells/NAME.spice         | committed netlist, written from the schematic                  |
+| cells/NAME.stick         | stick diagram, the layout source                               |
+| lef/NAME.lef             | committed LEF abstract, written from the layout                |
+| vaultflop/template.py    | every number of the row template, with its kit rule            |
+
+The stick format and the template are described in `doc/template.rst`. All builds write under `build/`. `make update` copies the netlists and LEF files to their committed paths, and CI never runs it, so a stale committed view fails the `rebuilt` check.
+
+## 5. Documents
+
+| document                 | subject                                          |
+|--------------------------|--------------------------------------------------|
+| doc/template.rst         | row template and its derivation                  |
+| doc/design_review.rst    | findings of the design review and their cover    |
+| doc/budget.rst           | CI stage times against the budget                |
