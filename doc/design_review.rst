@@ -1,3 +1,7 @@
+.. ============================================================================
+.. design_review.rst  Findings of the design review
+.. ============================================================================
+
 =============
 Design review
 =============
@@ -40,7 +44,7 @@ The twelve findings are listed below with the fix now in the architecture.
        nodes their two nets force (the architecture, section 3.2).
      - The s2_inside_rule fault, and a spacing test in which S1 beside S2 is
        flagged and S1 beside a node of its own half is not.
-       pending: vaultflop:faults:s2_inside_rule,
+       pending: vaultflop:spec:critical_pairs_inside_rule,
        brief:fault:s2_inside_rule
    * - R2
      - The strike benches needed about 5,600 runs at six conditions (about
@@ -155,7 +159,7 @@ The twelve findings are listed below with the fix now in the architecture.
        test of the rule's simplifications against circuit simulation, not of
        charge sharing, and the cases vary circuit and geometry rather than
        the formula (the architecture, section 8.2).
-     - The strike document, read at review, and the strike cases.
+     - The strike document, which comes with the scan, and the strike cases.
        pending: vaultflop:spec:single_node_upsets,
        vaultflop:spec:spacing_agreement_pct
    * - R12

@@ -250,3 +250,31 @@ def test_lef_follows_the_shapes():
     assert re.search(r"SIZE 1\.92 BY 7\.14 ;", text)
     assert text.index("PIN Y") < text.index("PIN A")
     assert "RECT 0.83 1.97 1.09 3.07 ;" in text
+
+
+def test_diffusion_width():
+    text = "cell vf_probe\ncolumns 3\nstrip n 0.58 {width} ~VSS A ~Y\ncontact A c2 t6\n"
+    assert not has(faults_of(text.format(width="0.15")), "Act.a")
+    assert has(faults_of(text.format(width="0.145")), "Act.a")
+
+
+THREE_GATES = """\
+cell     vf_probe
+columns  3
+strip    p  4.56  0.50   VDD  A  Y
+strip    n  2.20  0.30   VSS  B  Z
+strip    n  0.58  0.30   VSS  A  Y
+contact  B  c2  t7
+{first}
+{second}
+"""
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_contact_joins_the_nearest_gate_of_its_net(order):
+    contacts = ["contact  A  c2  t3", "contact  A  c2  t9"]
+    if order:
+        contacts.reverse()
+    drawing = draw(parse(THREE_GATES.format(first=contacts[0], second=contacts[1])))
+    spans = sorted((shape.bottom, shape.top) for net, shape, _ in drawing.poly if net == "A")
+    assert spans == [(400, 1410), (3630, 5240)]
