@@ -178,10 +178,14 @@ The twelve findings are listed below with the fix now in the architecture.
 2. Cases from the second review
 ===============================
 
-Four further cases were raised after the plan was fixed. They were found by
-reading the plan and the specification, and nothing was simulated for them.
-None of their parts is built yet, so the fix column gives the rule that the
-part must follow, and the last column gives the pending row that waits for it.
+Four further cases were raised after the plan was fixed, found by reading the
+plan and the specification. All four hold for the plan. C1 was shown by the
+review bench ``benches/review/run_setflt_pulse.sh``, which pytest runs. C3 and
+C4 follow from the specification's strike model (37 x 10.35 fC/um x 2 um x 2 =
+1532 fC) and the run counts of the budget, and C2 follows from the pair
+selection of the architecture, section 8.3. None of their parts is built yet,
+so the fix column gives the rule that the part must follow, and the last
+column gives the pending row that waits for it.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +200,10 @@ part must follow, and the last column gives the pending row that waits for it.
      - The only row for vf_setflt_1 asks for at least 0.3 V of hysteresis,
        and a filter that meets it still passes any full-swing transient. A
        rail-to-rail pulse of 0.5 to 1 ns on SET_B crosses both thresholds and
-       sets the register.
+       sets the register. In the review bench, a plain Schmitt inverter of
+       sg13_hv devices at ss, 3.0 V and 125 C has 0.74 V of hysteresis and
+       passes pulses of 1 ns and 0.5 ns, its output crossing VDD/2 about
+       0.3 ns after the input falls.
      - high
      - A pulse width to be rejected is stated, derived from the strike model
        at the slow corner (strike_tf_ps = 200 ps gives pulses of about 1 ns).

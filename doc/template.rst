@@ -75,31 +75,34 @@ the cell. Copies across a shared rail then land exactly on each other or
 
 The height is chosen for ``vf_dicedfs_1``, whose NMOS and PMOS groups each
 sit inside a guard ring with their gate contacts inside the ring. The ring
-bars under the rails are the ties of the template, and the inner bars lie
-beside the well edge. The table below works the stack upward for one strip
-in each well, with the 0.30 um ring bars that take one row of contacts.
+bars under the rails are ties of the template, and the inner bars lie beside
+the well edge. Signals leave a ring on Metal2, because every bar carries
+Metal1 over its contacts. The table below works the stack upward for one
+strip in each well, with 0.30 um bars and gate contacts on Metal1 tracks 5
+and 11.
 
-============================  ==============  ======================
+============================  ==============  ==============================
 Step                          Height (um)     Rule
-============================  ==============  ======================
+============================  ==============  ==============================
 NMOS bottom                   0.58            pSD.j1
-NMOS top                      0.58 + Wn
-Gate contact above NMOS       +0.14           Cnt.e
-Poly end over the contact     +0.23           Cnt.a, Cnt.d
-Inner P+ bar                  +0.07           Gat.d
-Inner P+ bar top              +0.30
-NWell edge                    3.36            NW.f1, so Wn <= 1.42
-Inner N+ bar                  3.98 to 4.28    NW.e1
-Gate contact below PMOS       4.42            Gat.d, Cnt.d
-PMOS bottom                   4.72            Cnt.e, pSD.i1
-PMOS top                      6.56            pSD.i1, so Wp <= 1.84
-============================  ==============  ======================
+NMOS top                      1.88            Cnt.e below the t5 contact
+Gate contact                  2.10            track 5
+Inner P+ bar                  2.44 to 2.74    M1.b to the gate pad, NW.f1
+NWell edge                    3.36
+Inner N+ bar                  3.98 to 4.28    NW.e1, M1.b to the gate pad
+Gate contact                  4.62            track 11
+PMOS bottom                   4.84            Cnt.e above the t11 contact
+PMOS top                      6.56            pSD.i1
+============================  ==============  ==============================
 
-At 17 tracks the ringed flip-flop can use NMOS up to 1.42 um and PMOS up to
-1.84 um wide in one strip. At 16 tracks (6.72 um) the PMOS would be held to
-1.42 um, so 17 tracks were chosen. The simple cells have no rings, and they
-use the gap between the bands as a channel for gate contacts and one or two
-horizontal wires.
+A ringed strip can then be 1.30 um wide in the NMOS and 1.72 um in the PMOS.
+At 16 tracks (6.72 um) the PMOS top drops to 6.14 um and the widest ringed
+PMOS to 1.30 um, so 17 tracks were chosen. ``tests/cases/ring.stick`` draws
+this stack. One run of the kit's main and maximal DRC decks on that case,
+placed between two ``vf_tap`` cells, found no violation. CI does not repeat
+that run, because sign-off judges library cells only. The simple cells have
+no rings, and they use the gap between the bands as a channel for gate
+contacts and one or two horizontal wires.
 
 4. Stick diagrams
 =================
@@ -119,6 +122,8 @@ Statement                                     Meaning
 ``contact NET cK tT``                         poly contact on the gate of NET in column K
 ``wire NET cK tA-tB [DIRECTION]``             vertical Metal1 on column K
 ``wire NET tT cA-cB [DIRECTION]``             horizontal Metal1 on track T
+``wire2 NET ...``                              Metal2, on a column or a track as for wire
+``via NET cK tT``                             Via1 with its Metal1 and Metal2 pads
 ``tie n|p NET``                               tie under the VDD or VSS rail
 ``ring n|p NET cA-cB BOTTOM TOP``             guard ring of 0.30 um bars, outer edges in um
 ============================================  ================================================
@@ -132,7 +137,11 @@ rail. A wire with a direction (input, output or inout) is a pin, and every
 Metal1 shape of a pin's net becomes the pin in GDS and LEF. Other nets keep a
 text label on Metal1 that is not a pin.
 
+Gates of one net in a column share a poly line only where no other diffusion
+lies between them, so a gate never crosses a ring bar. A ring bar under a rail
+takes its contacts on site centres, like the tie of ``vf_tap``.
+
 The generator refuses a diagram that breaks the rules it draws to (the bands
-of section 2, Act.a, Act.b, Cnt.a, Cnt.c, Cnt.e, Gat.b, Gat.c, Gat.d, M1.b
-and the 5 nm grid) and names the line. It does not replace the kit's DRC,
+of section 2, Act.a, Act.b, Cnt.a, Cnt.c, Cnt.e, Gat.b, Gat.c, Gat.d, M1.b,
+M2.b, V1.b and the 5 nm grid) and names the line. It does not replace the kit's DRC,
 which sign-off runs on every cell.

@@ -276,5 +276,22 @@ def test_contact_joins_the_nearest_gate_of_its_net(order):
     if order:
         contacts.reverse()
     drawing = draw(parse(THREE_GATES.format(first=contacts[0], second=contacts[1])))
-    spans = sorted((shape.bottom, shape.top) for net, shape, _ in drawing.poly if net == "A")
+    spans = sorted((shape.bottom, shape.top) for net, shape, *_ in drawing.poly if net == "A")
     assert spans == [(400, 1410), (3630, 5240)]
+
+
+def test_ringed_pair_keeps_gates_inside_their_rings():
+    # gate contacts on t5 and t11 leave M1.b to the inner ring bars at the
+    # widest strips that the template allows in a ringed cell
+    drawing = draw(read(ROOT / "tests" / "cases" / "ring.stick"))
+    spans = sorted((shape.bottom, shape.top) for net, shape, *_ in drawing.poly if net == "A")
+    assert spans == [(400, 2250), (4470, 6740)]
+    assert drawing.vias.count() == 6 and "Y" in drawing.metal2
+
+
+def test_poly_may_not_cross_a_ring_bar():
+    text = (ROOT / "tests" / "cases" / "ring.stick").read_text().replace("contact  A  c4  t5\n", "")
+    text = text.replace("contact  A  c4  t11", "contact  A  c4  t7")
+    faults = faults_of(text)
+    assert has(faults, "the poly of A in column 4 crosses diffusion that is not its gate")
+    assert has(faults, "the gate A in column 4 has no poly contact")

@@ -55,7 +55,7 @@ def test_garbled_number_names_line_and_column():
 
 
 def test_unknown_statement():
-    error = error_of(INVERTER + "via  A  c2  t6\n")
+    error = error_of(INVERTER + "bridge  A  c2  t6\n")
     assert (error.line, error.column) == (8, 1)
 
 

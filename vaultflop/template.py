@@ -16,6 +16,9 @@ CONT        = (6, 0)
 METAL1      = (8, 0)
 METAL1_PIN  = (8, 2)
 METAL1_TEXT = (8, 25)
+VIA1        = (19, 0)
+METAL2      = (10, 0)
+METAL2_PIN  = (10, 2)
 PSD         = (14, 0)
 NWELL       = (31, 0)
 THICKGATEOX = (44, 0)
@@ -49,6 +52,14 @@ M1_WIDTH         = 0.16           # M1.a
 M1_SPACE         = 0.18           # M1.b
 M1_ENDCAP        = 0.05           # M1.c1
 M1_AREA          = 0.09           # M1.d
+
+VIA1_SIZE        = 0.19           # V1.a
+VIA1_SPACE       = 0.22           # V1.b
+VIA1_M1_ENDCAP   = 0.05           # V1.c1
+M2_WIDTH         = 0.20           # M2.a
+M2_SPACE         = 0.21           # M2.b
+M2_ENDCAP        = 0.05           # M2.c1
+M2_AREA          = 0.144          # M2.d
 
 PSD_WIDTH        = 0.31           # pSD.a
 PSD_ENC_NWELL    = 0.18           # pSD.c, P+ Activ in NWell
@@ -112,12 +123,13 @@ PMOS_TOP        = PSD_TOP - PSD_PGATE_ENC                # 6.56
 TIE_SIDE_INSET  = NWELL_TIE_ENC - NWELL_SIDE             # 0.38
 
 # ----------------------------------------------------------------------------
-# Metal1 in the stick generator
+# Metal in the stick generator
 # ----------------------------------------------------------------------------
 
 COLUMN_WIRE     = 0.26            # vertical Metal1 on a column, over contacts and pins
 TRACK_WIRE      = 0.20            # horizontal Metal1 on a track, 0.22 apart on the pitch
 GATE_PAD_LENGTH = 0.36            # M1.d over a lone poly contact (0.26 x 0.36)
+VIA_PAD_LENGTH  = 0.56            # M2.d over a lone via (0.26 x 0.56)
 
 # ----------------------------------------------------------------------------
 # Tap policy

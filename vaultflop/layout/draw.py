@@ -45,6 +45,8 @@ class Drawing:
     poly: list = field(default_factory=list)           # (net, Box, column)
     contacts: db.Region = field(default_factory=db.Region)
     metal1: dict = field(default_factory=lambda: defaultdict(db.Region))
+    metal2: dict = field(default_factory=lambda: defaultdict(db.Region))
+    vias: db.Region = field(default_factory=db.Region)
     psd: db.Region = field(default_factory=db.Region)
     labels: dict = field(default_factory=dict)         # net -> Point
 
@@ -74,12 +76,17 @@ def draw(stick):
     _gates(stick, drawing, fail)
     for wire in stick.wires:
         _wire(stick, drawing, wire, fail)
+    for via in stick.vias:
+        _via(stick, drawing, via, fail)
     _implant(drawing)
     _labels(stick, drawing)
 
     _check_activ(drawing, fail)
     _check_poly(drawing, fail)
-    _check_metal1(drawing, fail)
+    _check_metal(drawing.metal1, "Metal1", T.M1_WIDTH, T.M1_SPACE, T.M1_AREA, "M1", fail)
+    _check_metal(drawing.metal2, "Metal2", T.M2_WIDTH, T.M2_SPACE, T.M2_AREA, "M2", fail)
+    for pair in drawing.vias.space_check(nm(T.VIA1_SPACE)).each():
+        fail(f"Via1 closer than V1.b {T.VIA1_SPACE} um near {_place(pair.first.bbox())}")
     if faults:
         raise LayoutError(stick.name, faults)
     return drawing
@@ -184,13 +191,8 @@ def _strip(stick, drawing, strip, fail):
 
 
 def _row_contacts(drawing, left, right, y):
-    room = right - left - 2 * T.CONT_ACT_ENC
-    count = int((room + T.CONT_SPACE) / (T.CONT_SIZE + T.CONT_SPACE) + 1e-9)
-    span = count * T.CONT_SIZE + (count - 1) * T.CONT_SPACE
-    first = (left + right - span) / 2 + T.CONT_SIZE / 2
-    for index in range(count):
-        drawing.contacts.insert(_contact(first + index * (T.CONT_SIZE + T.CONT_SPACE), y))
-    return count
+    for x in _contact_stack(left, right):
+        drawing.contacts.insert(_contact(x, y))
 
 
 def _tie(drawing, tie, fail):
@@ -202,17 +204,21 @@ def _tie(drawing, tie, fail):
     left, right = T.TIE_SIDE_INSET, drawing.width - T.TIE_SIDE_INSET
     drawing.activ.append((tie.kind + "tie", box(left, y - T.TIE_HALF, right, y + T.TIE_HALF), tie.line))
 
-    # The row across the rail may hold a tap at any whole site from this one.
+    _rail_contacts(drawing, left, right, y, tie.line, fail)
+
+
+def _rail_contacts(drawing, left, right, y, line, fail):
+    # The row across the rail may hold a tie at any whole site from this one.
     # Contacts on site centres then land on each other or 0.32 um apart, never
     # half over one another, and the implant spans the cell to merge.
     reach = T.CONT_SIZE / 2 + T.CONT_ACT_ENC
     centres = [T.SITE_WIDTH * (index + 0.5) for index in range(round(drawing.width / T.SITE_WIDTH))]
     centres = [x for x in centres if left + reach - 1e-9 <= x <= right - reach + 1e-9]
     if not centres:
-        fail(f"line {tie.line}: no contact on a site centre fits the tie between {left:g} and {right:g} (Cnt.c)")
+        fail(f"line {line}: no contact on a site centre fits the tie between {left:g} and {right:g} (Cnt.c)")
     for x in centres:
         drawing.contacts.insert(_contact(x, y))
-    if tie.kind == "p":
+    if y == 0:
         drawing.psd.insert(box(0, -T.PTIE_PSD, drawing.width, T.PTIE_PSD))
 
 
@@ -237,10 +243,13 @@ def _ring(stick, drawing, ring, fail):
     for piece in bars:
         drawing.activ.append((ring.kind + "ring", piece, ring.line))
 
-    # contacts along each bar, corners once
+    # contacts along each bar, corners once; a bar under a rail is a tie
     low, high = ring.bottom + T.TIE_HALF, ring.top - T.TIE_HALF
-    _row_contacts(drawing, left, right, low)
-    _row_contacts(drawing, left, right, high)
+    for y in (low, high):
+        if abs(y) < 1e-9 or abs(y - T.HEIGHT) < 1e-9:
+            _rail_contacts(drawing, left, right, y, ring.line, fail)
+        else:
+            _row_contacts(drawing, left, right, y)
     side_low, side_high = low + T.TIE_HALF + T.CONT_SPACE / 2, high - T.TIE_HALF - T.CONT_SPACE / 2
     for x in (left + T.TIE_HALF, right - T.TIE_HALF):
         for y in _contact_stack(side_low - T.CONT_ACT_ENC, side_high + T.CONT_ACT_ENC):
@@ -262,17 +271,28 @@ def _gates(stick, drawing, fail):
     by_column = defaultdict(list)
     for strip in stick.strips:
         for column, net, _, _ in strip.gates():
-            by_column[column].append((strip.bottom, strip.top, net, strip.line))
+            x = nm(T.column_x(column))
+            own = [outline for _, outline, line in drawing.activ
+                   if line == strip.line and outline.left < x < outline.right]
+            by_column[column].append((strip.bottom, strip.top, net, strip.line, own))
 
-    segments = defaultdict(list)       # column -> [[net, bottom, top, lines]]
+    # Gates of one net share a poly line only where no other diffusion lies
+    # between them, such as the inner bar of a guard ring.
+    segments = defaultdict(list)       # column -> [[net, bottom, top, lines, own diffusion]]
     for column, gates in by_column.items():
-        for bottom, top, net, line in sorted(gates):
+        x, reach = T.column_x(column), T.GATE_LENGTH / 2 + T.POLY_ACT_SPACE
+        for bottom, top, net, line, own in sorted(gates, key=lambda gate: gate[:2]):
             last = segments[column][-1] if segments[column] else None
             if last and last[0] == net:
-                last[2] = top + T.POLY_ENDCAP
-                last[3].append(line)
-            else:
-                segments[column].append([net, bottom - T.POLY_ENDCAP, top + T.POLY_ENDCAP, [line]])
+                gap = db.Region(box(x - reach, last[2], x + reach, bottom - T.POLY_ENDCAP))
+                between = [outline for _, outline, _ in drawing.activ
+                           if outline not in last[4] + own and not (gap & db.Region(outline)).is_empty()]
+                if not between:
+                    last[2] = top + T.POLY_ENDCAP
+                    last[3].append(line)
+                    last[4].extend(own)
+                    continue
+            segments[column].append([net, bottom - T.POLY_ENDCAP, top + T.POLY_ENDCAP, [line], list(own)])
 
     pad = T.CONT_SIZE / 2 + T.CONT_POLY_ENC
     reached = set()
@@ -304,10 +324,10 @@ def _gates(stick, drawing, fail):
     for column, column_segments in segments.items():
         x = T.column_x(column)
         for segment in column_segments:
-            net, bottom, top, lines = segment
+            net, bottom, top, lines, own = segment
             if id(segment) not in reached:
                 fail(f"line {lines[0]}: the gate {net} in column {column} has no poly contact")
-            drawing.poly.append((net, box(x - half, bottom, x + half, top), column))
+            drawing.poly.append((net, box(x - half, bottom, x + half, top), column, own))
 
 
 # ----------------------------------------------------------------------------
@@ -326,9 +346,21 @@ def _wire(stick, drawing, wire, fail):
         shape = box(left - half, low - half, right + half, high + half)
     else:
         shape = box(left - T.COLUMN_WIRE / 2, low - T.TRACK_WIRE / 2, right + T.COLUMN_WIRE / 2, high + T.TRACK_WIRE / 2)
-    drawing.metal1[wire.net].insert(shape)
+    metal = drawing.metal1 if wire.layer == 1 else drawing.metal2
+    metal[wire.net].insert(shape)
     if wire.direction and wire.net not in drawing.labels:
         drawing.labels[wire.net] = shape.center()
+
+
+def _via(stick, drawing, via, fail):
+    if not (_column(stick, via.column, via.line, fail) and _track(via.track, via.line, fail)):
+        return
+    x, y = T.column_x(via.column), T.track_y(via.track)
+    half = T.VIA1_SIZE / 2
+    drawing.vias.insert(box(x - half, y - half, x + half, y + half))
+    pad = T.COLUMN_WIRE / 2
+    drawing.metal1[via.net].insert(box(x - pad, y - T.GATE_PAD_LENGTH / 2, x + pad, y + T.GATE_PAD_LENGTH / 2))
+    drawing.metal2[via.net].insert(box(x - pad, y - T.VIA_PAD_LENGTH / 2, x + pad, y + T.VIA_PAD_LENGTH / 2))
 
 
 def _implant(drawing):
@@ -359,36 +391,36 @@ def _check_activ(drawing, fail):
 
 def _check_poly(drawing, fail):
     activ = [outline for _, outline, _ in drawing.activ]
-    for index, (net, shape, column) in enumerate(drawing.poly):
-        crossed = [outline for outline in activ if outline.overlaps(shape)]
-        for outline in crossed:
+    for index, (net, shape, column, own) in enumerate(drawing.poly):
+        for outline in own:
             if not (outline.bottom >= shape.bottom + nm(T.POLY_ENDCAP) and outline.top <= shape.top - nm(T.POLY_ENDCAP)):
                 fail(f"the gate {net} in column {column} does not cross the diffusion at {_place(outline)} "
                      f"with Gat.c {T.POLY_ENDCAP} um to spare")
-        others = db.Region([outline for outline in activ if outline not in crossed])
-        if others.separation_check(db.Region(shape), nm(T.POLY_ACT_SPACE)).count() or \
-                not (others & db.Region(shape)).is_empty():
+        others = db.Region([outline for outline in activ if outline not in own])
+        if not (others & db.Region(shape)).is_empty():
+            fail(f"the poly of {net} in column {column} crosses diffusion that is not its gate")
+        elif others.separation_check(db.Region(shape), nm(T.POLY_ACT_SPACE)).count():
             fail(f"the gate {net} in column {column} comes within Gat.d {T.POLY_ACT_SPACE} um of other diffusion")
-        for other_net, other, other_column in drawing.poly[index + 1:]:
+        for other_net, other, other_column, _ in drawing.poly[index + 1:]:
             if db.Region(shape).separation_check(db.Region(other), nm(T.POLY_SPACE)).count() or shape.overlaps(other):
                 fail(f"poly of {net} (column {column}) and {other_net} (column {other_column}) are closer than "
                      f"Gat.b {T.POLY_SPACE} um")
 
 
-def _check_metal1(drawing, fail):
-    nets = {net: region.merged() for net, region in drawing.metal1.items()}
+def _check_metal(metal, layer, width, space, area, rule, fail):
+    nets = {net: region.merged() for net, region in metal.items()}
     names = sorted(nets)
     for index, net in enumerate(names):
         for polygon in nets[net].each():
-            if polygon.area() * T.DBU * T.DBU < T.M1_AREA - 1e-9:
-                fail(f"Metal1 of {net} at {_place(polygon.bbox())} is under M1.d {T.M1_AREA} um2")
-        for pair in nets[net].width_check(nm(T.M1_WIDTH)).each():
-            fail(f"Metal1 of {net} narrower than M1.a {T.M1_WIDTH} um near {_place(pair.first.bbox())}")
+            if polygon.area() * T.DBU * T.DBU < area - 1e-9:
+                fail(f"{layer} of {net} at {_place(polygon.bbox())} is under {rule}.d {area} um2")
+        for pair in nets[net].width_check(nm(width)).each():
+            fail(f"{layer} of {net} narrower than {rule}.a {width} um near {_place(pair.first.bbox())}")
         for other in names[index + 1:]:
             if not (nets[net] & nets[other]).is_empty():
-                fail(f"Metal1 of {net} and {other} touch (a short)")
-            for pair in nets[net].separation_check(nets[other], nm(T.M1_SPACE)).each():
-                fail(f"Metal1 of {net} and {other} closer than M1.b {T.M1_SPACE} um near {_place(pair.first.bbox())}")
+                fail(f"{layer} of {net} and {other} touch (a short)")
+            for pair in nets[net].separation_check(nets[other], nm(space)).each():
+                fail(f"{layer} of {net} and {other} closer than {rule}.b {space} um near {_place(pair.first.bbox())}")
 
 
 def _place(shape):
@@ -417,7 +449,7 @@ def to_layout(drawing):
     for kind, outline, _ in drawing.activ:
         activ.insert(outline)
     cell.shapes(layer(T.ACTIV)).insert(activ.merged())
-    cell.shapes(layer(T.GATPOLY)).insert(db.Region([shape for _, shape, _ in drawing.poly]).merged())
+    cell.shapes(layer(T.GATPOLY)).insert(db.Region([entry[1] for entry in drawing.poly]).merged())
     cell.shapes(layer(T.CONT)).insert(drawing.contacts)
 
     pins = set(drawing.pins) | set(SUPPLIES)
@@ -425,6 +457,11 @@ def to_layout(drawing):
         cell.shapes(layer(T.METAL1)).insert(region.merged())
         if net in pins:
             cell.shapes(layer(T.METAL1_PIN)).insert(region.merged())
+    cell.shapes(layer(T.VIA1)).insert(drawing.vias)
+    for net, region in sorted(drawing.metal2.items()):
+        cell.shapes(layer(T.METAL2)).insert(region.merged())
+        if net in pins:
+            cell.shapes(layer(T.METAL2_PIN)).insert(region.merged())
     for net, point in sorted(drawing.labels.items()):
         cell.shapes(layer(T.METAL1_TEXT)).insert(db.Text(net, db.Trans(point)))
     return layout

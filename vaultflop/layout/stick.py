@@ -90,6 +90,15 @@ class Wire:
     track: tuple              # (first, last)
     direction: str            # pin direction, or "" for an internal wire
     line: int
+    layer: int = 1            # Metal1 or Metal2
+
+
+@dataclass
+class Via:
+    net: str
+    column: int
+    track: int
+    line: int
 
 
 @dataclass
@@ -103,6 +112,7 @@ class Stick:
     rings: list = field(default_factory=list)
     contacts: list = field(default_factory=list)
     wires: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
 
     def pins(self):
         found = {}
@@ -282,7 +292,19 @@ def _contact(stick, line):
     line.end(4)
 
 
-def _wire(stick, line):
+def _via(stick, line):
+    net = line.net(1)
+    column = line.integer(2, "c", "column")
+    track = line.integer(3, "t", "track")
+    stick.vias.append(Via(net, column, track, line.row))
+    line.end(4)
+
+
+def _wire2(stick, line):
+    _wire(stick, line, layer=2)
+
+
+def _wire(stick, line, layer=1):
     net = line.net(1)
     first = line.word(2, "column or track")
     if first.startswith("c"):
@@ -297,12 +319,12 @@ def _wire(stick, line):
         line.fail(3, "a wire runs along one column or one track")
 
     direction = ""
-    if len(line.words) > 4:
+    if len(line.words) > 4 and layer == 1:
         direction = line.word(4, "pin direction")
         if direction not in DIRECTIONS:
             line.fail(4, f"the pin direction must be one of {', '.join(DIRECTIONS)}")
     line.end(5)
-    stick.wires.append(Wire(net, column, track, direction, line.row))
+    stick.wires.append(Wire(net, column, track, direction, line.row, layer))
 
 
 _HANDLERS = {
@@ -314,4 +336,6 @@ _HANDLERS = {
     "ring": _ring,
     "contact": _contact,
     "wire": _wire,
+    "wire2": _wire2,
+    "via": _via,
 }

@@ -1,0 +1,51 @@
+.. ============================================================================
+.. budget.rst  CI stage times against the budget
+.. ============================================================================
+
+===================
+vaultflop CI budget
+===================
+
+CI must finish within 60 minutes on a machine of two cores, and the target is
+50 minutes. ``.ci/run`` prints the wall time of each stage and the number of
+cores it saw. Every figure below comes from one run of ``.ci/run`` on a fresh
+clone of main, with an empty HOME, on this project's machine restricted to two
+cores (``taskset -c 0,1``), on 2026-12-19.
+
+1. Measured stages
+==================
+
+The table below sets each stage that has landed beside the estimate of the
+architecture. Stages whose parts are not built yet keep their estimate.
+
+========================================================  ==========  ==========  ==========================
+Stage                                                     Estimate    Measured    Contents of the run
+========================================================  ==========  ==========  ==========================
+venvs, cells, extract                                     5 min       48 s        venvs 44 s, build 4 s
+characterisation, 2 flip-flops at 3 corners               17 min                  not built
+characterisation, 7 smaller cells                         5 min                   not built
+block (ORFS) and OpenSTA                                  3 min                   not built
+pytest and Icarus                                         2 min       1 s         pytest only
+signoff drawn, logic, liberty, arcs                       10 min      22 s        drawn checks of 5 cells
+strike_single, 6 conditions                               3 min                   not built
+strike_pairs, 6 conditions                                6 min                   not built
+strike_baseline and spacing                               1 min                   not built
+strike_cases, 6 conditions                                2 min                   not built
+faults                                                    5 min                   not built
+total                                                     59 min      71 s
+========================================================  ==========  ==========  ==========================
+
+The review bench of the set filter case (``benches/review``) has since been
+added to pytest and takes about 7 s on one core.
+
+2. Open risk
+============
+
+The estimate holds no runs for the search of the least upsetting neighbour
+charge behind rule_margin_um. A bisection of 8 steps over 20 critical pairs,
+2 states, 2 orders and 6 conditions adds 3,840 runs, about 45 CPU minutes or
+22 minutes on two cores, and takes the estimate to about 81 minutes. Before
+the pair scan lands, each critical pair is run once at the least charge found
+so far and only the pairs that still upset are bisected, and the cuts listed
+in the architecture are taken in their order until the estimate is below
+50 minutes. The measured figures of the scan replace these numbers.
