@@ -240,8 +240,18 @@ def test_committed_cell_draws(path):
     gates = poly & activ
     for gate in gates.each():
         assert gate.bbox().width() == round(T.GATE_LENGTH / T.DBU)
-    for point in [p for shape in cell.each_shape(layout.layer(*T.METAL1)) for p in shape.polygon.each_point_hull()]:
-        assert point.x % 5 == 0 and point.y % 5 == 0
+    for index in layout.layer_indexes():
+        for shape in cell.each_shape(index):
+            if not shape.is_text():
+                assert all(point.x % 5 == 0 and point.y % 5 == 0 for point in shape.polygon.each_point_hull())
+
+
+def test_contacts_stay_on_grid_in_an_odd_strip():
+    # 0.585 + 0.995 centres the stack on a half grid step
+    drawing = draw(parse(inverter(n_strip="0.585  0.995")))
+    for contact in [one for one in drawing.contacts.each() if one.bbox().top < 2000]:
+        assert contact.bbox().bottom % 5 == 0
+        assert contact.bbox().bottom >= 585 + 70 and contact.bbox().top <= 1580 - 70
 
 
 def test_lef_follows_the_shapes():

@@ -36,13 +36,13 @@ def snap_up(value):
 
 @dataclass
 class Drawing:
-    """Shapes of one cell in database units, Metal1 kept by net."""
+    """Shapes of one cell in database units, metal kept by net."""
     name: str
     width: float
     cell_class: str
     pins: dict
     activ: list = field(default_factory=list)          # (kind, Box, line)
-    poly: list = field(default_factory=list)           # (net, Box, column)
+    poly: list = field(default_factory=list)           # (net, Box, column, own diffusion)
     contacts: db.Region = field(default_factory=db.Region)
     metal1: dict = field(default_factory=lambda: defaultdict(db.Region))
     metal2: dict = field(default_factory=lambda: defaultdict(db.Region))
@@ -136,7 +136,7 @@ def _contact_stack(low, high):
     if count < 1:
         return []
     span = count * T.CONT_SIZE + (count - 1) * T.CONT_SPACE
-    first = (low + high - span) / 2 + T.CONT_SIZE / 2
+    first = snap_down(low + T.CONT_ACT_ENC + (room - span) / 2) + T.CONT_SIZE / 2
     return [round(first + index * (T.CONT_SIZE + T.CONT_SPACE), 4) for index in range(count)]
 
 

@@ -93,12 +93,8 @@ class Wire:
     layer: int = 1            # Metal1 or Metal2
 
 
-@dataclass
-class Via:
-    net: str
-    column: int
-    track: int
-    line: int
+class Via(Contact):
+    pass
 
 
 @dataclass
@@ -284,20 +280,18 @@ def _ring(stick, line):
     line.end(6)
 
 
-def _contact(stick, line):
-    net = line.net(1)
-    column = line.integer(2, "c", "column")
-    track = line.integer(3, "t", "track")
-    stick.contacts.append(Contact(net, column, track, line.row))
+def _point(line):
+    point = (line.net(1), line.integer(2, "c", "column"), line.integer(3, "t", "track"), line.row)
     line.end(4)
+    return point
+
+
+def _contact(stick, line):
+    stick.contacts.append(Contact(*_point(line)))
 
 
 def _via(stick, line):
-    net = line.net(1)
-    column = line.integer(2, "c", "column")
-    track = line.integer(3, "t", "track")
-    stick.vias.append(Via(net, column, track, line.row))
-    line.end(4)
+    stick.vias.append(Via(*_point(line)))
 
 
 def _wire2(stick, line):
