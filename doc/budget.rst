@@ -25,18 +25,18 @@ venvs, cells, extract                                     5 min       48 s      
 characterisation, 2 flip-flops at 3 corners               17 min                  not built
 characterisation, 7 smaller cells                         5 min                   not built
 block (ORFS) and OpenSTA                                  3 min                   not built
-pytest and Icarus                                         2 min       1 s         pytest only
-signoff drawn, logic, liberty, arcs                       10 min      22 s        drawn checks of 5 cells
+pytest and Icarus                                         2 min       7 s         pytest only
+signoff drawn, logic, liberty, arcs                       10 min      20 s        drawn checks of 5 cells
 strike_single, 6 conditions                               3 min                   not built
 strike_pairs, 6 conditions                                6 min                   not built
 strike_baseline and spacing                               1 min                   not built
 strike_cases, 6 conditions                                2 min                   not built
 faults                                                    5 min                   not built
-total                                                     59 min      71 s
+total                                                     59 min      75 s
 ========================================================  ==========  ==========  ==========================
 
-The review bench of the set filter case (``benches/review``) has since been
-added to pytest and takes about 7 s on one core.
+Most of the pytest time is the review bench of the set filter case
+(``benches/review``), about 6 s.
 
 2. Open risk
 ============

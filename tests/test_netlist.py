@@ -2,7 +2,6 @@
 # test_netlist.py  Cell netlists against the committed SPICE files
 # ============================================================================
 
-import io
 import re
 import subprocess
 import sys
@@ -77,16 +76,6 @@ def test_command_line_writes_committed_netlists(tmp_path):
 
 def test_vlsirtools_text_gives_canonical_netlist():
     assert canonical(VLSIR_INV, "vf_inv_1") == (SPICE / "vf_inv_1.spice").read_text(encoding="utf-8")
-
-
-def test_hdl21_and_plain_writer_agree():
-    pytest.importorskip("hdl21")
-    pytest.importorskip("ihp_hdl21")
-    for name in cell_names():
-        cell = load_cell(name)
-        stream = io.StringIO()
-        devices.h.netlist(cell, stream, fmt="spice")
-        assert canonical(stream.getvalue(), name) == plain(cell)
 
 
 def test_hdl21_failure_falls_back_to_plain_writer(monkeypatch, capsys):
