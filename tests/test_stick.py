@@ -113,3 +113,8 @@ def test_missing_file(tmp_path):
     with pytest.raises(StickError) as caught:
         read(tmp_path / "nothing.stick")
     assert "nothing.stick" in str(caught.value) and "cannot read" in str(caught.value)
+
+
+def test_metal2_wire_takes_no_pin():
+    error = error_of(INVERTER + "wire2  A  c2  t5-t7  input\n")
+    assert (error.line, error.column) == (8, 22)

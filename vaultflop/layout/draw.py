@@ -210,7 +210,7 @@ def _tie(drawing, tie, fail):
 def _rail_contacts(drawing, left, right, y, line, fail):
     # The row across the rail may hold a tie at any whole site from this one.
     # Contacts on site centres then land on each other or 0.32 um apart, never
-    # half over one another, and the implant spans the cell to merge.
+    # half over one another.
     reach = T.CONT_SIZE / 2 + T.CONT_ACT_ENC
     centres = [T.SITE_WIDTH * (index + 0.5) for index in range(round(drawing.width / T.SITE_WIDTH))]
     centres = [x for x in centres if left + reach - 1e-9 <= x <= right - reach + 1e-9]
@@ -218,8 +218,6 @@ def _rail_contacts(drawing, left, right, y, line, fail):
         fail(f"line {line}: no contact on a site centre fits the tie between {left:g} and {right:g} (Cnt.c)")
     for x in centres:
         drawing.contacts.insert(_contact(x, y))
-    if y == 0:
-        drawing.psd.insert(box(0, -T.PTIE_PSD, drawing.width, T.PTIE_PSD))
 
 
 def _ring(stick, drawing, ring, fail):
@@ -359,13 +357,21 @@ def _via(stick, drawing, via, fail):
     half = T.VIA1_SIZE / 2
     drawing.vias.insert(box(x - half, y - half, x + half, y + half))
     pad = T.COLUMN_WIRE / 2
-    drawing.metal1[via.net].insert(box(x - pad, y - T.GATE_PAD_LENGTH / 2, x + pad, y + T.GATE_PAD_LENGTH / 2))
-    drawing.metal2[via.net].insert(box(x - pad, y - T.VIA_PAD_LENGTH / 2, x + pad, y + T.VIA_PAD_LENGTH / 2))
+    below = max(T.GATE_PAD_LENGTH, T.VIA1_SIZE + 2 * T.VIA1_M1_ENDCAP)
+    above = max(T.VIA_PAD_LENGTH, T.VIA1_SIZE + 2 * T.M2_ENDCAP)
+    drawing.metal1[via.net].insert(box(x - pad, y - below / 2, x + pad, y + below / 2))
+    drawing.metal2[via.net].insert(box(x - pad, y - above / 2, x + pad, y + above / 2))
 
 
 def _implant(drawing):
     # band over every PMOS, grown over P+ ties, then kept clear of N+ in the well
     drawing.psd.insert(box(0, T.PSD_BOTTOM, drawing.width, T.PSD_TOP))
+
+    # A P+ tie under the VSS rail takes implant across the whole cell, so that
+    # it merges with the implant of a tie at any site of the row across.
+    rail = box(0, -T.TIE_HALF, drawing.width, T.TIE_HALF)
+    if any(kind in ("ptie", "pring") and outline.overlaps(rail) for kind, outline, _ in drawing.activ):
+        drawing.psd.insert(box(0, -T.PTIE_PSD, drawing.width, T.PTIE_PSD))
     well = db.Region(box(-T.NWELL_SIDE, T.NWELL_BOTTOM, drawing.width + T.NWELL_SIDE, T.NWELL_TOP))
     ntype = db.Region([outline for kind, outline, _ in drawing.activ if kind in ("ntie", "nring", "n")])
     drawing.psd = drawing.psd.merged() - (ntype & well).sized(nm(T.PSD_NACT_NWELL))

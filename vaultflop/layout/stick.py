@@ -312,12 +312,13 @@ def _wire(stick, line, layer=1):
     if column[0] != column[1] and track[0] != track[1]:
         line.fail(3, "a wire runs along one column or one track")
 
+    # pins are Metal1 only
     direction = ""
     if len(line.words) > 4 and layer == 1:
         direction = line.word(4, "pin direction")
         if direction not in DIRECTIONS:
             line.fail(4, f"the pin direction must be one of {', '.join(DIRECTIONS)}")
-    line.end(5)
+    line.end(5 if layer == 1 else 4)
     stick.wires.append(Wire(net, column, track, direction, line.row, layer))
 
 
