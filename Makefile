@@ -8,14 +8,16 @@ VENV_HDL  = .venv-hdl
 PY        = $(VENV)/bin/python
 PY_HDL    = $(VENV_HDL)/bin/python
 CONFIG    = signoff/vaultflop.toml
+LIMITS    = signoff/vaultflop.limits.toml
+TYPICAL   = tt_3p30V_27C
 
 CELLS     = $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
 export PYTHONDONTWRITEBYTECODE = 1
 
-.PHONY: all venv cells extract lib verilog block datasheet update check clean
+.PHONY: all venv cells extract lib verilog compare block datasheet update check clean
 
-all: cells extract
+all: cells extract lib verilog compare
 
 # ----------------------------------------------------------------------------
 # Virtual environments
@@ -50,14 +52,30 @@ cells: venv
 extract: cells
 	signoff extract $(CONFIG) $(CELLS)
 
-lib verilog block datasheet:
+lib: extract
+	rm -rf build/lib build/char
+	$(PY) -m vaultflop.characterize --limits $(LIMITS) --netlists build/extracted \
+	    --lef build/lef --runs build/char --out build/lib $(CELLS)
+
+verilog: lib
+	rm -rf build/verilog
+	$(PY) -m vaultflop.views.verilog --lib build/lib/vaultflop_$(TYPICAL).lib --out build/verilog $(CELLS)
+
+compare: lib
+	$(PY) -m vaultflop.views.compare --lib build/lib/vaultflop_$(TYPICAL).lib --out build/doc/kit_comparison.rst
+
+block datasheet:
 	@echo "make $@: this view is not part of the library yet (see signoff/pending)" >&2
 	@false
 
 # CI never runs this target, so a stale committed view fails [[rebuilt]].
-update: cells
+update: cells lib verilog compare
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/doc/kit_comparison.rst doc/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

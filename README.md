@@ -7,11 +7,11 @@ vaultflop is a library of radiation-hardened 3.3 V standard cells for the IHP SG
 Two commands do all set-up on a fresh clone.
 
 ```
-make          # venvs, netlists, layouts, LEF and extraction under build/
+make          # venvs, netlists, layouts, LEF, extraction, Liberty and Verilog under build/
 make check    # pytest, then signoff run signoff/vaultflop.toml
 ```
 
-The machine must provide Python 3.11, the SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `make` creates two virtual environments from pinned requirement files: `.venv` (klayout, numpy, pytest) and `.venv-hdl` (hdl21 and ihp-hdl21 7.0.0, which write the schematics). If hdl21 does not install or fails to netlist a cell, the plain SPICE writer in `vaultflop/netlist/spice.py` takes over and writes the same file.
+The machine must provide Python 3.11, the SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `make` creates two virtual environments from pinned requirement files: `.venv` (klayout, numpy, pytest and the Liberty reader liberty-parser) and `.venv-hdl` (hdl21 and ihp-hdl21 7.0.0, which write the schematics). If hdl21 does not install or fails to netlist a cell, the plain SPICE writer in `vaultflop/netlist/spice.py` takes over and writes the same file.
 
 ## 2. Sign-off
 
@@ -25,17 +25,17 @@ The table below lists the cells of release 0.1 and 0.2. A cell whose files are m
 
 | cell          | function                       | size (um)     | status                      |
 |---------------|--------------------------------|---------------|-----------------------------|
-| vf_inv_1      | Y = !A                         | 1.92 x 7.14   | drawn, DRC and LVS clean    |
-| vf_buf_4      | X = A, four times drive        | 6.72 x 7.14   | drawn, DRC and LVS clean    |
-| vf_tie        | HI = 1, LO = 0                 | 1.92 x 7.14   | drawn, DRC and LVS clean    |
-| vf_tap        | NWell and substrate ties       | 1.44 x 7.14   | drawn, DRC and LVS clean    |
-| vf_fill_1     | filler, one site               | 0.48 x 7.14   | drawn, DRC and LVS clean    |
+| vf_inv_1      | Y = !A                         | 1.92 x 7.14   | drawn and characterised     |
+| vf_buf_4      | X = A, four times drive        | 6.72 x 7.14   | drawn and characterised     |
+| vf_tie        | HI = 1, LO = 0                 | 1.92 x 7.14   | drawn and characterised     |
+| vf_tap        | NWell and substrate ties       | 1.44 x 7.14   | drawn and characterised     |
+| vf_fill_1     | filler, one site               | 0.48 x 7.14   | drawn and characterised     |
 | vf_dicedfs_1  | DICE flip-flop, split set      |               | not built                   |
 | vf_dicedfs1_1 | DICE flip-flop, one set line   |               | not built                   |
 | vf_maj3_1     | majority of three              |               | not built                   |
 | vf_setflt_1   | Schmitt-trigger set filter     |               | not built                   |
 
-None of the cells has Liberty or a Verilog model yet, so `make lib`, `make verilog`, `make block` and `make datasheet` stop with a message.
+A drawn cell passes DRC, abutment, LVS, extraction and the LEF check of sign-off. A characterised cell also has Liberty at the three corners of the specification (tt_3p30V_27C, ss_3p00V_125C and ff_3p60V_m40C) from the project's own ngspice runs on the extracted netlist, and a Verilog model whose path delays come from the typical Liberty. `make block` and `make datasheet` still stop with a message, because the register block and the datasheet are not built yet.
 
 ## 4. Sources
 
@@ -47,9 +47,11 @@ Each cell has two independent descriptions, so that LVS compares two sources and
 | cells/NAME.spice         | committed netlist, written from the schematic                  |
 | cells/NAME.stick         | stick diagram, the layout source                               |
 | lef/NAME.lef             | committed LEF abstract, written from the layout                |
+| lib/vaultflop_CORNER.lib | committed Liberty of one corner, written by the characteriser  |
+| verilog/NAME.v           | committed Verilog model, written from the typical Liberty      |
 | vaultflop/template.py    | every number of the row template, with its kit rule            |
 
-The stick format and the template are described in `doc/template.rst`. All builds write under `build/`. `make update` copies the netlists and LEF files to their committed paths, and CI never runs it, so a stale committed view fails the `rebuilt` check.
+The stick format and the template are described in `doc/template.rst`. All builds write under `build/`. `make update` copies the netlists, LEF, Liberty and Verilog files and the kit comparison to their committed paths, and CI never runs it, so a stale committed view fails the `rebuilt` check.
 
 ## 5. Documents
 
@@ -58,3 +60,5 @@ The stick format and the template are described in `doc/template.rst`. All build
 | doc/template.rst         | row template and its derivation                  |
 | doc/design_review.rst    | findings of the design review and their cover    |
 | doc/budget.rst           | CI stage times against the budget                |
+| doc/characterisation.rst | how the Liberty figures are measured             |
+| doc/kit_comparison.rst   | vf_inv_1 and vf_buf_4 against the kit's cells    |
