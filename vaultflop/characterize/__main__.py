@@ -44,7 +44,7 @@ def main(argv=None) -> int:
     parser.add_argument("--lef", required=True, type=Path, help="folder of CELL.lef")
     parser.add_argument("--runs", required=True, type=Path, help="folder for the run folders")
     parser.add_argument("--out", required=True, type=Path, help="folder for vaultflop_CORNER.lib")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice workers at once")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice workers at once")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     options = parser.parse_args(argv)
     if options.jobs < 1:
