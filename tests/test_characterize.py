@@ -258,6 +258,20 @@ def test_merge_picks_per_point():
     np.testing.assert_allclose(merged["supply_rise"], [[40.0, 60.0]])
 
 
+def states_of(*states):
+    return [SimpleNamespace(arc=SimpleNamespace(state=tuple(state.items()))) for state in states]
+
+
+def test_sense_over_every_side_state():
+    majority = Function("A&B | B&C | C&A")
+    assert liberty.timing_sense(majority, "A", states_of({"B": 0, "C": 1}, {"B": 1, "C": 0})) == "positive_unate"
+
+
+def test_non_unate_arc_is_refused():
+    with pytest.raises(ValueError, match="non-unate"):
+        liberty.timing_sense(Function("A^B"), "A", states_of({"B": 0}, {"B": 1}))
+
+
 # ----------------------------------------------------------------------------
 # Functions
 # ----------------------------------------------------------------------------

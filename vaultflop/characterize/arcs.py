@@ -101,7 +101,13 @@ def _instance(cell):
     return f"XDUT {' '.join(port.lower() for port in cell.ports)} {cell.name}\n"
 
 
-def arc_deck(cell, corner, arc, points, netlist) -> str:
+# Each round writes its own files, so that a point missing from a retry can
+# never be read from the round before.
+def wave_name(round_, index):
+    return f"r{round_}_point{index}.txt"
+
+
+def arc_deck(cell, corner, arc, points, netlist, round_=0) -> str:
     pin = arc.pin.lower()
     lines = [_title(cell, corner, arc.label.removeprefix(cell.name + " ")), corner.header(),
              f".include {Path(netlist).resolve()}\n",
@@ -121,7 +127,7 @@ def arc_deck(cell, corner, arc, points, netlist) -> str:
         lines.append(f"alterparam tramp={point.ramp:.12g}\nalterparam tedge={point.window:.12g}\n"
                      f"alterparam cload={point.load * 1e-12:.12g}\nreset\n"
                      f"tran {step:.4g} {stop:.12g} 0 {step:.4g}\n"
-                     f"wrdata point{index}.txt v({pin}) v({arc.output.lower()}) i(vdd) i(vin)\n")
+                     f"wrdata {wave_name(round_, index)} v({pin}) v({arc.output.lower()}) i(vdd) i(vin)\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
@@ -192,12 +198,12 @@ def run_arc(cell, corner, arc, netlist, folder) -> ArcResult:
     for round_ in range(SETTLE_DOUBLINGS + 1):
         deck_name = f"{arc.folder}_r{round_}.sp"
         deck = Path(folder) / deck_name
-        ngspice.run(folder, deck_name, arc_deck(cell, corner, arc, pending, netlist))
+        ngspice.run(folder, deck_name, arc_deck(cell, corner, arc, pending, netlist, round_))
         result.runs += len(pending)
         retry = []
         for index, point in enumerate(pending):
             columns = [f"v({arc.pin.lower()})", f"v({arc.output.lower()})", "i(vdd)", "i(vin)"]
-            wave = ngspice.read_columns(Path(folder) / f"point{index}.txt", deck, columns)
+            wave = ngspice.read_columns(Path(folder) / wave_name(round_, index), deck, columns)
             try:
                 found = measure_point(wave, corner.vdd, arc.pin.lower(), arc.output.lower(),
                                       rises_first, point.window, point.load)

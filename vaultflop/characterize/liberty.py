@@ -8,7 +8,7 @@ import numpy as np
 
 from . import measure
 from .cells import LOADS, SLEWS
-from .logic import when
+from .logic import sense, when
 
 TIME      = 1e-9              # s per Liberty time unit (1ns)
 CAP       = 1e-12             # F per capacitance unit (1pf)
@@ -50,6 +50,15 @@ def merge_states(results: list, direction: str) -> dict:
                 merged[name][i, j] = results[pick].tables[name][i, j]
     merged["state"] = chosen
     return merged
+
+
+def timing_sense(function, pin, results) -> str:
+    """Sense of an arc over all its side states."""
+    found = sense(function, pin, [dict(result.arc.state) for result in results])
+    if found == "non_unate":
+        raise ValueError(f"arc from {pin} is non-unate, and the writer has no timing group "
+                         "for each side state")
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -179,7 +188,8 @@ def cell_text(result, corner) -> str:
         for pin in function.inputs:
             results = groups[(pin, output)]
             timing = [f"      timing () {{", f'        related_pin : "{pin}";',
-                      f"        timing_sense : {results[0].sense};", "        timing_type : combinational;"]
+                      f"        timing_sense : {timing_sense(function, pin, results)};",
+                      "        timing_type : combinational;"]
             power = ["      internal_power () {", f'        related_pin : "{pin}";']
             for direction in ("rise", "fall"):
                 merged = merge_states(results, direction)

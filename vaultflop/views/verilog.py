@@ -25,12 +25,8 @@ def _unquote(value) -> str:
     return str(value).strip().strip('"')
 
 
-def _groups(group, kind):
-    return [child for child in group.groups if child.group_name == kind]
-
-
 def _middle(timing, kind, cell, pin):
-    tables = _groups(timing, kind)
+    tables = timing.get_groups(kind)
     if len(tables) != 1:
         raise ViewError(f"{cell}: arc {pin} has {len(tables)} {kind} tables")
     values = tables[0].get_array("values")
@@ -50,10 +46,10 @@ def read_cells(path: Path) -> list:
         raise ViewError(f"{path}: time unit {library['time_unit']}, expected 1ns")
 
     cells = []
-    for group in _groups(library, "cell"):
+    for group in library.get_groups("cell"):
         name = _unquote(group.args[0])
         inputs, outputs = [], []
-        for pin in _groups(group, "pin"):
+        for pin in group.get_groups("pin"):
             pin_name = _unquote(pin.args[0])
             direction = _unquote(pin["direction"])
             if direction == "input":
@@ -64,7 +60,7 @@ def read_cells(path: Path) -> list:
                 except (LogicError, TypeError) as error:
                     raise ViewError(f"{name}: output {pin_name} has no usable function ({error})") from None
                 paths = []
-                for timing in _groups(pin, "timing"):
+                for timing in pin.get_groups("timing"):
                     related = _unquote(timing["related_pin"])
                     paths.append((related, _middle(timing, "cell_rise", name, related),
                                   _middle(timing, "cell_fall", name, related)))
