@@ -10,6 +10,7 @@ PY_HDL    = $(VENV_HDL)/bin/python
 CONFIG    = signoff/vaultflop.toml
 LIMITS    = signoff/vaultflop.limits.toml
 TYPICAL   = tt_3p30V_27C
+BEFORE    = doc/sizing/vaultflop_$(TYPICAL)_b30342d.lib
 
 CELLS     = $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
@@ -62,16 +63,21 @@ verilog: lib
 	$(PY) -m vaultflop.views.verilog --lib build/lib/vaultflop_$(TYPICAL).lib --out build/verilog $(CELLS)
 
 compare: lib
-	$(PY) -m vaultflop.views.compare --lib build/lib/vaultflop_$(TYPICAL).lib --out build/doc/kit_comparison.rst
+	$(PY) -m vaultflop.views.compare --lib build/lib/vaultflop_$(TYPICAL).lib --before $(BEFORE) \
+	    --out build/doc/kit_comparison.rst
 
 block datasheet:
 	@echo "make $@: this view is not part of the library yet (see signoff/pending)" >&2
 	@false
 
 # CI never runs this target, so a stale committed view fails [[rebuilt]].
-update: cells lib verilog compare
+# Extraction matches the layout against the committed schematics, so these
+# are copied before the extracted views are built.
+update:
+	$(MAKE) cells
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
+	$(MAKE) lib verilog compare
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/

@@ -88,3 +88,78 @@ def test_document_from_the_kit(tmp_path, capsys):
     assert compare.main(["--lib", str(tmp_path / "absent.lib"), "--kit-lib", str(kit_lib()),
                          "--out", str(out)]) == 1
     assert "no such Liberty file" in capsys.readouterr().err
+
+
+# Before and after the sizing
+
+def before_case(tmp_path, first_line="/* compare_tt.lib at commit 0123abc, a test copy */"):
+    path = tmp_path / "before.lib"
+    path.write_text(first_line + "\n" + CASE.read_text())
+    return path
+
+
+def test_commit_is_read_from_the_first_line(tmp_path):
+    assert compare.commit_of(read(before_case(tmp_path))) == "0123abc"
+
+
+def test_before_without_a_commit_fails(tmp_path):
+    with pytest.raises(CompareError, match="names no commit"):
+        compare.commit_of(read(before_case(tmp_path, "/* compare_tt.lib, a test copy */")))
+
+
+def test_slower_edge_in_both_orders():
+    assert compare.slower({"cell_rise": 0.2, "cell_fall": 0.1}) == ("cell_rise", 0.2)
+    assert compare.slower({"cell_rise": 0.1, "cell_fall": 0.2}) == ("cell_fall", 0.2)
+
+
+def test_imbalance_in_both_orders():
+    assert compare.imbalance({"cell_rise": 0.125, "cell_fall": 0.1}) == pytest.approx(0.25)
+    assert compare.imbalance({"cell_rise": 0.1, "cell_fall": 0.125}) == pytest.approx(0.25)
+
+
+def test_imbalance_of_a_negative_delay_fails():
+    with pytest.raises(CompareError, match="no balance"):
+        compare.imbalance({"cell_rise": 0.1, "cell_fall": -0.01})
+
+
+def test_sizing_rows_keep_before_and_after_apart(tmp_path):
+    before = read(before_case(tmp_path))
+    after_path = tmp_path / "after.lib"
+    # the after case has every vf_inv_1 cell_rise value 10 ps larger
+    text = CASE.read_text()
+    head, inverter = text.split("cell (vf_inv_1)", 1)
+    inverter, rest = inverter.split("cell (vf_buf_4)", 1)
+    inverter = inverter.replace('values ("0.03, 0.07, 0.15", "0.05, 0.09, 0.18", "0.08, 0.15, 0.25")',
+                                'values ("0.04, 0.08, 0.16", "0.06, 0.10, 0.19", "0.09, 0.16, 0.26")', 1)
+    after_path.write_text(head + "cell (vf_inv_1)" + inverter + "cell (vf_buf_4)" + rest)
+    found = compare.sizing(before, read(after_path), before, (("vf_inv_1", "vf_inv_1"),))
+    (_, _, rows, old, new), = found
+    rise = {row.figure.key: row for row in rows}["cell_rise"]
+    assert rise.before == pytest.approx(RISE)
+    assert rise.after == pytest.approx(RISE + 0.01)
+    assert new["cell_rise"] - old["cell_rise"] == pytest.approx(0.01)
+
+
+def test_before_without_the_cell_fails(tmp_path):
+    text = before_case(tmp_path).read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:text.index("  cell (vf_buf_4)")] + "}\n")
+    with pytest.raises(CompareError, match="no cell vf_buf_4"):
+        compare.sizing(read(cut), read(CASE), read(CASE), (("vf_inv_1", "vf_inv_1"), ("vf_buf_4", "vf_buf_4")))
+
+
+def test_document_with_the_sizing_section(tmp_path, capsys):
+    out = tmp_path / "kit_comparison.rst"
+    before = before_case(tmp_path)
+    assert compare.main(["--lib", str(CASE), "--kit-lib", str(kit_lib()), "--before", str(before),
+                         "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.splitlines()[0].endswith(f"from {CASE.as_posix()} and {before.as_posix()}")
+    assert "5. Before and after the sizing of vf_inv_1 and vf_buf_4" in text
+    assert "at commit 0123abc" in " ".join(text.split())
+
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(before.read_text()[:1500])
+    assert compare.main(["--lib", str(CASE), "--kit-lib", str(kit_lib()), "--before", str(garbled),
+                         "--out", str(out)]) == 1
+    assert "not a Liberty file" in capsys.readouterr().err

@@ -36,7 +36,7 @@ xMN
 xMP
 + Y A VDD VDD
 + sg13_hv_pmos
-+ w='2u' l='0.45u' ng='1' m='1'
++ w='2.5u' l='0.45u' ng='1' m='1'
 
 .ENDS
 """

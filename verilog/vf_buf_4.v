@@ -8,7 +8,7 @@ module vf_buf_4 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.342, 0.376);
+    (A => X) = (0.274, 0.295);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module vf_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.248, 0.188);
+    (A => Y) = (0.219, 0.192);
   endspecify
 endmodule
 `endcelldefine

@@ -14,9 +14,9 @@ class vf_buf_4:
 
     n1 = Signal()
 
-    # input stage
-    MN0 = hv_nmos(w=1 * µ, l=0.45 * µ, ng=1)(d=n1, g=A,  s=VSS, b=VSS)
-    MP0 = hv_pmos(w=2 * µ, l=0.45 * µ, ng=1)(d=n1, g=A,  s=VDD, b=VDD)
+    # input stage, two fingers
+    MN0 = hv_nmos(w=1.9 * µ, l=0.45 * µ, ng=2)(d=n1, g=A,  s=VSS, b=VSS)
+    MP0 = hv_pmos(w=4 * µ, l=0.45 * µ, ng=2)(d=n1, g=A,  s=VDD, b=VDD)
 
     # output stage, four fingers
     MN1 = hv_nmos(w=4 * µ, l=0.45 * µ, ng=4)(d=X,  g=n1, s=VSS, b=VSS)

@@ -13,4 +13,4 @@ class vf_inv_1:
     VSS = Inout()
 
     MN = hv_nmos(w=1 * µ, l=0.45 * µ, ng=1)(d=Y, g=A, s=VSS, b=VSS)
-    MP = hv_pmos(w=2 * µ, l=0.45 * µ, ng=1)(d=Y, g=A, s=VDD, b=VDD)
+    MP = hv_pmos(w=2.5 * µ, l=0.45 * µ, ng=1)(d=Y, g=A, s=VDD, b=VDD)

@@ -62,3 +62,4 @@ The stick format and the template are described in `doc/template.rst`. All build
 | doc/budget.rst           | CI stage times against the budget                |
 | doc/characterisation.rst | how the Liberty figures are measured             |
 | doc/kit_comparison.rst   | vf_inv_1 and vf_buf_4 against the kit's cells    |
+| doc/sizing.rst           | sizes of vf_inv_1 and vf_buf_4, and why          |
