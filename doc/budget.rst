@@ -9,9 +9,11 @@ vaultflop CI budget
 CI must finish within 60 minutes on a machine of two cores, and the target is
 50 minutes. ``.ci/run`` prints the wall time of each stage and the number of
 cores it saw. Every figure below comes from one run of ``.ci/run`` on a fresh
-clone of main at commit 1dea93b, with an empty HOME, on this project's machine
-restricted to two cores (``taskset -c 0,1``), on 2026-12-19. The whole run took
-200 s.
+clone of main at commit 9e59385, with an empty HOME, on this project's machine
+restricted to two cores (``taskset -c 0,1``), on 2026-12-19. Its three stages
+took 287 s together. The run at commit 1dea93b, before vf_inv_1 and vf_buf_4
+were sized, took 200 s on the same day; section 2 gives the part of the rise
+that comes from the machine.
 
 1. Measured stages
 ==================
@@ -22,23 +24,23 @@ architecture. Stages whose parts are not built yet keep their estimate.
 ========================================================  ==========  ==========  ==============================
 Stage                                                     Estimate    Measured    Contents of the run
 ========================================================  ==========  ==========  ==============================
-venvs, cells, extract                                     5 min       92 s        venvs 80 s, cells and extract
+venvs, cells, extract                                     5 min       127 s       venvs 112 s, cells and extract
 characterisation, 2 flip-flops at 3 corners               17 min                  not built
-characterisation, 7 smaller cells                         5 min       46 s        5 cells, 173 runs
+characterisation, 7 smaller cells                         5 min       77 s        5 cells, 172 runs
 block (ORFS) and OpenSTA                                  3 min                   not built
-pytest and Icarus                                         2 min       19 s        pytest only
-signoff drawn, logic, liberty, arcs                       10 min      43 s        every check of 5 cells
+pytest and Icarus                                         2 min       30 s        pytest only
+signoff drawn, logic, liberty, arcs                       10 min      54 s        every check of 5 cells
 strike_single, 6 conditions                               3 min                   not built
 strike_pairs, 6 conditions                                6 min                   not built
 strike_baseline and spacing                               1 min                   not built
 strike_cases, 6 conditions                                2 min                   not built
 faults                                                    5 min                   not built
-total                                                     59 min      200 s
+total                                                     59 min      287 s
 ========================================================  ==========  ==========  ==============================
 
 The largest parts of the pytest time are the review bench of the set filter
-case (``benches/review``), about 8 s, and the switch cell runs of the
-characteriser tests, about 6 s.
+case (``benches/review``) and the switch cell runs of the characteriser tests,
+which took about 8 s and 6 s in the run at commit 1dea93b.
 
 2. Characterisation
 ===================
@@ -46,21 +48,27 @@ characteriser tests, about 6 s.
 ``make lib`` runs as many ngspice workers as the process may use cores, two in
 this run. The table below gives the runs of each corner and the time that its
 ngspice processes took, summed over the workers. A run is one transient of a
-grid point or one operating point of a leakage state. The slow corner ran two
-grid points of vf_buf_4 again with a doubled window.
+grid point or one operating point of a leakage state. The slow corner ran one
+grid point again with a doubled window.
 
 ================  ======  ================
 Corner            Runs    ngspice time
 ================  ======  ================
-tt_3p30V_27C      57      25.9 s
-ss_3p00V_125C     59      37.2 s
-ff_3p60V_m40C     57      27.5 s
+tt_3p30V_27C      57      44.8 s
+ss_3p00V_125C     58      55.1 s
+ff_3p60V_m40C     57      41.3 s
 ================  ======  ================
 
-The 173 runs took 46 s of wall time on two cores, about 0.5 s of one core
+The 172 runs took 77 s of wall time on two cores, about 0.8 s of one core
 each, against the 1.5 s for a delay run that the architecture assumed. They
-come from cells of two to ten transistors, and a flip-flop will take longer
+come from cells of two to twelve transistors, and a flip-flop will take longer
 for each point.
+
+The run at commit 1dea93b took 46 s for 173 runs. On the same machine, after
+the CI run above, the characteriser of commit 9e59385 took 75.0 s on two cores
+for the extracted cells of that commit, and 66.9 s for the extracted cells of
+commit b30342d, from before the sizing. The sizing thus adds about 8 s, and
+the rest of the rise from 46 s came with the machine on the later run.
 
 3. Open risk
 ============
