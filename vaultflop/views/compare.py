@@ -413,8 +413,8 @@ def sizing_section(before: Library, after: Library, kit: Library, source: str, s
     lines = title(f"{section}. Before and after the sizing of {join(mine for mine, *_ in found)}", "=") + [""]
     lines += paragraph(
         f"The figures before the sizing come from {before.path.as_posix()}, the typical Liberty that",
-        f"`make lib` wrote at commit {commit}. The figures after it come from {source}, which the same",
-        "run of `make` as this document wrote. Both are read at the conditions of section 2, and each",
+        f"``make lib`` wrote at commit {commit}. The figures after it come from {source}, which the same",
+        "run of ``make`` as this document wrote. Both are read at the conditions of section 2, and each",
         "ratio is to the kit's cell of the sections above.")
     for mine, theirs, rows, old, new in found:
         lines += paragraph(f"The table below gives the figures of {mine} before and after, with their ratios",
