@@ -13,6 +13,7 @@ TYPICAL   = tt_3p30V_27C
 BEFORE    = doc/sizing/vaultflop_$(TYPICAL)_b30342d.lib
 
 CELLS     = $(sort $(basename $(notdir $(wildcard cells/*.stick))))
+SCHEMATIC = $(sort $(filter-out __init__,$(basename $(notdir $(wildcard vaultflop/cells/*.py)))))
 
 export PYTHONDONTWRITEBYTECODE = 1
 
@@ -46,8 +47,8 @@ $(VENV_HDL)/.done: requirements-hdl.txt
 
 cells: venv
 	rm -rf build/spice build/gds build/lef
-	if [ -f $(VENV_HDL)/.done ]; then $(PY_HDL) -m vaultflop.netlist --out build/spice $(CELLS); \
-	else $(PY) -m vaultflop.netlist --fallback --out build/spice $(CELLS); fi
+	if [ -f $(VENV_HDL)/.done ]; then $(PY_HDL) -m vaultflop.netlist --out build/spice $(SCHEMATIC); \
+	else $(PY) -m vaultflop.netlist --fallback --out build/spice $(SCHEMATIC); fi
 	$(PY) -m vaultflop.layout --gds build/gds --lef build/lef $(CELLS)
 
 extract: cells

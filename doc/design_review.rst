@@ -123,9 +123,9 @@ The twelve findings are listed below with the fix now in the architecture.
      - The recovery study runs in both states and records directions. Each
        clock copy reaches at most one node of any critical subset, which can
        take four copies (the architecture, section 3.1).
-     - The recovery tables, and strike_single over all clock-copy nets.
-       pending: brief:study:recovery,
-       vaultflop:spec:single_node_upsets
+     - The recovery tables of the recovery document, measured at six
+       conditions, and strike_single over all clock-copy nets.
+       pending: vaultflop:spec:single_node_upsets
    * - R9
      - Without a clamp, a struck 0.6 um N+ drain reached -6.2 V at 383 fC and
        -16.6 V at 5 pC. In a sketch, one P+ strike of 5 pC upset the cell
@@ -179,13 +179,13 @@ The twelve findings are listed below with the fix now in the architecture.
 ===============================
 
 Four further cases were raised after the plan was fixed, found by reading the
-plan and the specification. All four hold for the plan. C1 was shown by the
-review bench ``benches/review/run_setflt_pulse.sh``, which pytest runs. C3 and
-C4 follow from the specification's strike model (37 x 10.35 fC/um x 2 um x 2 =
+plan and the specification. They are R13 to R16 of the review record, and the
+plan now carries a fix for each. C1 was shown by the review bench
+``benches/review/run_setflt_pulse.sh``, which pytest runs. C3 and C4 follow
+from the specification's strike model (37 x 10.35 fC/um x 2 um x 2 =
 1532 fC) and the run counts of the budget, and C2 follows from the pair
-selection of the architecture, section 8.3. None of their parts is built yet,
-so the fix column gives the rule that the part must follow, and the last
-column gives the pending row that waits for it.
+selection of the architecture, section 8.3. The table below gives each fix
+with the test or run that covers it, or the pending row that waits for it.
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +194,8 @@ column gives the pending row that waits for it.
    * - No.
      - Failing case
      - Severity
-     - Rule for the part
-     - Waiting row
+     - Fix or reason for none
+     - Covering test or run
    * - C1
      - The only row for vf_setflt_1 asks for at least 0.3 V of hysteresis,
        and a filter that meets it still passes any full-swing transient. A
@@ -205,23 +205,27 @@ column gives the pending row that waits for it.
        passes pulses of 1 ns and 0.5 ns, its output crossing VDD/2 about
        0.3 ns after the input falls.
      - high
-     - A pulse width to be rejected is stated, derived from the strike model
-       at the slow corner (strike_tf_ps = 200 ps gives pulses of about 1 ns).
-       The filter is given the delay or RC that this width needs. A testbench
-       applies such pulses in both polarities and fails when one passes.
-     - pending: vaultflop:spec:setflt_hysteresis_v
-       (the filter and its testbench)
+     - The setflt bench drives vf_setflt_1 from a vf_inv_1 and strikes that
+       driver at the scan maximum in both directions, with SET_B high and
+       low. setflt_strike_passes, with a limit of 0, counts strikes that move
+       the filter's output across VDD/2 (the architecture, section 8.5).
+     - The setflt bench at six conditions.
+       pending: vaultflop:spec:setflt_strike_passes
    * - C2
      - A pair that the recovery tables wrongly mark safe can upset the cell
        without failing any row. A table-safe pair 1 um apart that upsets at ss
        and -40 C shows up only as a printed miss. A pair 5.5 um apart that is
        not among the 20 closest safe pairs is not simulated at all.
      - high
-     - strike_pairs fails when any table-safe pair upsets. The tables are
-       built at all six strike conditions, and all sensitive pairs within the
-       stated distance are simulated, not only 20 safe ones.
-     - pending: vaultflop:spec:pair_upsets_beyond_rule,
-       brief:study:recovery
+     - The tables are measured at all six strike conditions. Every sensitive
+       pair closer than S is simulated whatever the tables say, critical
+       pairs are simulated out to 1.5 S, and table_safe_pair_upsets, with a
+       limit of 0, counts upsets of pairs that the tables mark safe (the
+       architecture, sections 3.2 and 8.3).
+     - The recovery tables at six conditions, committed in the recovery
+       document. strike_pairs at six conditions, with a strike test in which
+       a table-safe pair upsets and the row fails.
+       pending: vaultflop:spec:table_safe_pair_upsets
    * - C3
      - The agreement check uses the spacing rule S = 5 um as its upset
        threshold, so a harder cell loses agreement. At 1532 fC a neighbour
@@ -230,9 +234,13 @@ column gives the pending row that waits for it.
        where an upset is predicted. With 48 results per condition two misses
        are allowed, and one such pair gives four (91.7%).
      - medium
-     - Upsets are predicted from d < lambda ln(Q / q), with q taken per pair
-       type and condition. S is kept only for critical_pairs_inside_rule.
-     - pending: vaultflop:spec:spacing_agreement_pct
+     - Upsets are predicted from d < lambda ln(Q / q_pair), with q_pair
+       calculated for each pair type and condition from node capacitance and
+       restoring current. S is kept only for critical_pairs_inside_rule, and
+       the strike cases place pairs between the predicted threshold and S
+       (the architecture, section 8.4).
+     - strike_cases, and a hand calculation of one q_pair.
+       pending: vaultflop:spec:spacing_agreement_pct
    * - C4
      - The budget holds no runs for the search for q behind rule_margin_um.
        An 8-step bisection over 20 critical pairs, 2 states, 2 orders and
@@ -240,7 +248,102 @@ column gives the pending row that waits for it.
        estimated total from 59 to about 81 minutes on 2 cores, above the
        60-minute limit.
      - high
-     - Each critical pair is run once at the least q found so far, and only
-       the pairs that still upset are bisected. These runs are entered in the
-       budget document before the pair scan lands.
-     - pending: vaultflop:spec:rule_margin_um
+     - Each critical pair is run once at the least q found so far at that
+       condition, and only the pairs that still upset are bisected. Strikes
+       of one state share a transient (the architecture, sections 8.3 and
+       11).
+     - The budget document, with the measured time of the pair scan.
+       pending: vaultflop:spec:rule_margin_um
+
+
+3. Findings after the first cells
+=================================
+
+A probe of the first extracted cells gave R17. The plan was fixed again, and
+one reviewer who had no part in it read the changed sections and gave R18 to
+R22. The table below gives each with its fix and the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R17
+     - One SET_B tree reaches all sixteen flip-flops of vf_csr16. A strike at
+       the scan maximum on the output drain of a vf_buf_4 with 100 fF held it
+       below VDD/2 for 0.78 ns at ss, 3.0 V and 125 C, and on a vf_inv_1 with
+       30 fF for 1.13 ns. A full-swing SET_B pulse of that length sets a
+       DICE, so one strike would set every bit.
+     - high
+     - S2 is driven through a pulse-width filter inside vf_dicedfs_1 that
+       asserts only after SET_B has been low for longer than the widest tree
+       glitch, while S1 follows SET_B at once. A tree glitch then forces half
+       1 alone, which recovers, and Q is driven from half 2 (the
+       architecture, sections 3.1 and 8.5).
+     - setb_strike_upsets at six conditions, on the schematic now.
+       pending: vaultflop:spec:setb_strike_upsets (the layout)
+   * - R18
+     - Each SET_B pin feeds the S1 buffer and the filter, so a leaf net
+       carries 100 to 250 fF, not 30 fF. A struck vf_inv_1 then held SET_B
+       low for 1.90 ns at ss and 125 C with 100 fF, and a filter sized 25%
+       above 1.13 ns would let S2 assert for 0.5 ns. A delay line shrinks
+       faster than the glitch towards tt and -40 C.
+     - high
+     - The setb_strike bench builds the tree path with the block's loads,
+       which the flip-flop's document states and the block follows. The
+       filter and the recovery hold time are sized from that bench at each
+       condition, tt and -40 C first (the architecture, sections 3.1, 3.2
+       and 8.5).
+     - setb_strike_upsets at six conditions, and the hold times of the
+       recovery document, taken from the same bench.
+       pending: vaultflop:spec:setb_strike_upsets (the layout)
+   * - R19
+     - Characterisation and the strike benches run one after the other, the
+       constraint runs need about 500 runs a corner, the circuit has about
+       27 nets, and the recovery tables at six conditions had no line. The
+       recomputed total was about 70 minutes on 2 cores.
+     - high
+     - One ngspice worker per core inside each strike bench. The recovery
+       tables are held to the netlist by a checksum instead of being rebuilt
+       in CI. Cuts are taken in a stated order while the measured total stays
+       above 50 minutes (the architecture, section 11).
+     - The budget document from measured stage times, and the checksum test
+       of the recovery document.
+   * - R20
+     - A strike on the driver of vf_setflt_1 swings its input from rail to
+       clamp for 0.89 ns at ss and 125 C and 0.68 ns at tt and -40 C, and a
+       Schmitt inverter of vf_inv_1's size switches fully at both.
+     - medium-high
+     - vf_setflt_1 has a stated time constant at its input stage, from
+       stacked devices and a MOS capacitor because L is fixed, sized at tt
+       and -40 C (the architecture, section 8.5).
+     - The setflt bench at six conditions.
+       pending: vaultflop:spec:setflt_strike_passes
+   * - R21
+     - With a true recovery of 0.35 ns and a filter of 2.2 ns, a recovery
+       padded to 2.55 ns puts sign-off's probe 30% short of it 1.79 ns
+       before the edge, where the cell still works, so the arcs check fails.
+     - medium
+     - Recovery and removal come from bisection. The filter adds only to the
+       SET_B to Q delay and the SET_B pulse width (the architecture, section
+       3.1).
+     - Sign-off's arcs check of vf_dicedfs_1.
+       pending: vaultflop:arcs:vf_dicedfs_1*
+   * - R22
+     - After SET_B rises the delayed copy is still low, so a tree glitch
+       shortly after the release sets the cell again. Data loaded by a clock
+       edge in between is lost.
+     - low
+     - The first clock edge comes at least one filter delay after the
+       release, which the register document and the datasheet state, so a
+       second set only repeats the value the bits hold (the architecture,
+       section 3.1). The delay line of vf_dicedfs_1 is slow only on its
+       falling edge, which keeps this window short (the flip-flop's
+       document gives it).
+     - The block's Icarus test, which keeps that interval.
+       pending: brief:block:icarus

@@ -1,0 +1,371 @@
+# ============================================================================
+# test_benches.py  Strike bench and results table of vf_dicedfs_1
+# ============================================================================
+
+import json
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vaultflop.characterize.corners import read_corners
+from vaultflop.strike import benchtable, dicedfs_strike
+from vaultflop.strike.benchtable import TableError
+from vaultflop.strike.dicedfs_strike import BenchError, Strike, State
+
+ROOT   = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vaultflop.limits.toml"
+LATCH  = ROOT / "tests" / "cases" / "benches_latch.spice"
+TT     = "tt_3p30V_27C"
+VDD    = 3.3
+END    = dicedfs_strike.STRIKE_AT + 2.5e-9
+
+
+# ----------------------------------------------------------------------------
+# Condition and netlist
+# ----------------------------------------------------------------------------
+
+def environment(tmp_path, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    values = {"SIGNOFF_VDD": "3.3", "SIGNOFF_STRIKE_SETTLE_NS": "2.5", "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(LATCH), "SIGNOFF_DIR": str(tmp_path / "run")}
+    values.update(changes)
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def test_condition_is_read(tmp_path):
+    condition = dicedfs_strike.read_condition(environment(tmp_path))
+    assert condition.vdd == 3.3
+    assert condition.settle == pytest.approx(2.5e-9)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_VDD", None, "SIGNOFF_VDD is not set"),
+    ("SIGNOFF_VDD", "3.3V", "SIGNOFF_VDD is not a number"),
+    ("SIGNOFF_STRIKE_SETTLE_NS", "-1", "SIGNOFF_STRIKE_SETTLE_NS is not a positive number"),
+    ("SIGNOFF_HEADER", "/nonexistent/header.spice", "SIGNOFF_HEADER names no file"),
+    ("SIGNOFF_NETLIST", None, "SIGNOFF_NETLIST is not set"),
+    ("SIGNOFF_DIR", "", "SIGNOFF_DIR is not set"),
+])
+def test_bad_condition_fails(tmp_path, name, value, message):
+    with pytest.raises(BenchError, match=message):
+        dicedfs_strike.read_condition(environment(tmp_path, **{name: value}))
+
+
+def test_bad_condition_exits_nonzero(tmp_path, capsys):
+    assert dicedfs_strike.main([], environment(tmp_path, SIGNOFF_VDD="x")) == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def test_nets_are_the_internal_ones():
+    assert dicedfs_strike.read_nets(LATCH) == ["mx1", "mx2", "mx3", "mx4", "sx1", "sx2", "sx3", "sx4"]
+
+
+def test_nets_of_the_flip_flop_schematic(tmp_path):
+    from vaultflop.netlist.__main__ import main as netlist_main
+    netlist_main(["--fallback", "--out", str(tmp_path), "vf_dicedfs_1"])
+    nets = dicedfs_strike.read_nets(tmp_path / "vf_dicedfs_1.spice")
+    assert set(dicedfs_strike.STORAGE) <= set(nets)
+    assert {"s1", "s2", "ckb1", "ckb4", "db", "late", "f1"} <= set(nets)
+    assert not {"q", "d", "clk", "set_b", "vdd", "vss"} & set(nets)
+
+
+def _edited(tmp_path, old, new):
+    text = LATCH.read_text()
+    assert old in text
+    path = tmp_path / "netlist.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMN_Q Q sx2 VSS VSS", "XMN_Q Q", "too few terminals"),
+    ("XMN_Q Q sx2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1", "L1 Q sx2 1n", "kind that this bench"),
+    ("CLK SET_B VDD VSS", "SET_B CLK VDD VSS", "expected Q D CLK SET_B VDD VSS"),
+    (".ends", "", "has no .ends"),
+    (" sx4", " sy4", "no storage node sx4"),
+    ("vf_dicedfs_1 Q", "vf_other_1 Q", "0 definitions"),
+    ("XMN_MX1", "+ XMN_MX1", "has ports"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    path = _edited(tmp_path, old, new)
+    with pytest.raises(BenchError, match=message):
+        dicedfs_strike.read_nets(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such netlist"):
+        dicedfs_strike.read_nets(tmp_path / "none.spice")
+
+
+# ----------------------------------------------------------------------------
+# Levels and judgement
+# ----------------------------------------------------------------------------
+
+def test_stored_levels():
+    levels = State(q=1, clk=0).levels()
+    assert levels["q"] == 1
+    assert [levels[f"sx{index}"] for index in range(1, 5)] == [1, 0, 1, 0]
+    assert [levels[f"mx{index}"] for index in range(1, 5)] == [0, 1, 0, 1]
+    levels = State(q=0, clk=1).levels()
+    assert [levels[f"mx{index}"] for index in range(1, 5)] == [0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("level, expected", [
+    (0.9 * VDD + 0.001, ["N+"]),
+    (0.9 * VDD - 0.001, ["N+", "P+"]),
+    (0.1 * VDD - 0.001, ["P+"]),
+    (0.1 * VDD + 0.001, ["N+", "P+"]),
+])
+def test_drains_by_level(level, expected):
+    assert dicedfs_strike.drains(level, VDD) == expected
+
+
+def test_node_criteria_just_past_each_limit():
+    levels = {"a": 1, "b": 0}
+    assert dicedfs_strike.wrong_nodes({"a": VDD / 2 + 0.001, "b": VDD / 2 - 0.001}, levels, VDD) == []
+    assert dicedfs_strike.wrong_nodes({"a": VDD / 2 - 0.001, "b": VDD / 2 + 0.001}, levels, VDD) == ["a", "b"]
+    assert dicedfs_strike.loose_nodes({"a": 0.9 * VDD + 0.001, "b": 0.1 * VDD - 0.001}, levels, VDD) == []
+    assert dicedfs_strike.loose_nodes({"a": 0.9 * VDD - 0.001, "b": 0.1 * VDD + 0.001}, levels, VDD) == ["a", "b"]
+
+
+def _waves(state, changes=None, stop=END):
+    times = np.linspace(0, stop, 201)
+    waves = {node: np.full(times.shape, VDD if level else 0.0) for node, level in state.levels().items()}
+    for node, (start, value) in (changes or {}).items():
+        waves[node] = np.where(times >= start, value, waves[node])
+    return times, waves
+
+
+def _judge(changes=None, stop=END):
+    state = State(q=0, clk=1)
+    strike = Strike(state, "s1", "P+", 0.0)
+    times, waves = _waves(state, changes, stop)
+    net = np.where((times > dicedfs_strike.STRIKE_AT) & (times < 1e-9), 1.2, 0.0)
+    return dicedfs_strike.judge(strike, times, waves, net, VDD, END)
+
+
+def test_recovered_strike():
+    result = _judge()
+    assert (result.upset, result.loose) == ((), ())
+    assert (result.lowest, result.highest) == (0.0, 1.2)
+    assert dicedfs_strike.verdict(result) == "recovered"
+
+
+def test_upset_strike():
+    result = _judge({"sx2": (1e-9, 0.2), "q": (1e-9, VDD)})
+    assert result.upset == ("q", "sx2")
+    assert dicedfs_strike.verdict(result) == "upset"
+
+
+def test_unsettled_strike():
+    result = _judge({"mx3": (1e-9, 0.1 * VDD + 0.01)})
+    assert (result.upset, result.loose) == ((), ("mx3",))
+    assert dicedfs_strike.verdict(result) == "unsettled"
+
+
+def test_state_lost_before_the_strike_fails():
+    with pytest.raises(BenchError, match="did not hold before the strike at mx1"):
+        _judge({"mx1": (0.0, 0.5 * VDD)})
+
+
+def test_short_run_fails():
+    with pytest.raises(BenchError, match="stops at"):
+        _judge(stop=END * 0.9)
+
+
+def test_figures_count_each_verdict():
+    state = State(q=0, clk=0)
+    strike = Strike(state, "db", "P+", 0.0)
+    results = [dicedfs_strike.Result(strike, 0, 1, (), ()),
+               dicedfs_strike.Result(strike, 0, 1, ("q",), ("mx1",)),
+               dicedfs_strike.Result(strike, 0, 1, (), ("mx1",))]
+    assert dicedfs_strike.figures(results) == {"strikes": 3, "strike_upsets": 1, "strike_unsettled": 1}
+
+
+def test_batches_keep_states_apart():
+    strikes = [Strike(state, f"n{index}", "N+", VDD) for state in dicedfs_strike.STATES[:2] for index in range(5)]
+    runs = dicedfs_strike.batches(strikes)
+    assert [(state.label, number, len(group)) for state, number, group in runs] == [
+        ("q0_clk0", 0, 4), ("q0_clk0", 1, 1), ("q0_clk1", 0, 4), ("q0_clk1", 1, 1)]
+    assert all(strike.state == state for state, _, group in runs for strike in group)
+
+
+# ----------------------------------------------------------------------------
+# Strikes in ngspice on plain latches
+# ----------------------------------------------------------------------------
+
+def _header(tmp_path):
+    corner = {corner.name: corner for corner in read_corners(LIMITS)}[TT]
+    limits = tomllib.loads(LIMITS.read_text())
+    params = next(entry["params"] for entry in limits["corner"] if entry["name"] == TT)
+    path = tmp_path / "header.spice"
+    path.write_text(corner.header() + "".join(f".param {name}={value}\n" for name, value in params.items()))
+    return path, corner, params
+
+
+def test_plain_latch_upsets_and_its_copy_node_recovers(tmp_path):
+    header, corner, params = _header(tmp_path)
+    condition = dicedfs_strike.Condition(corner.vdd, params["strike_settle_ns"] * 1e-9, header,
+                                         LATCH, tmp_path / "run")
+    strikes = dicedfs_strike.plan(condition, dicedfs_strike.read_nets(LATCH))
+    assert len(strikes) == 4 * 8
+    chosen = [strike for strike in strikes if strike.state == State(q=0, clk=1) and strike.net in ("mx2", "mx4")]
+    assert [(strike.net, strike.drain) for strike in chosen] == [("mx2", "N+"), ("mx4", "N+")]
+
+    results = dicedfs_strike.run_batch(condition, chosen[0].state, 0, chosen)
+    assert [dicedfs_strike.verdict(result) for result in results] == ["upset", "recovered"]
+    assert set(results[0].upset) == {"mx1", "mx2", "mx3", "mx4"}
+    assert results[0].lowest < -0.4
+
+
+# ----------------------------------------------------------------------------
+# Results table
+# ----------------------------------------------------------------------------
+
+CORNERS = ["tt_3p30V_27C", "ss_3p00V_125C", "ff_3p60V_m40C"]
+CAPTURE = benchtable.BENCHES[0]
+
+
+def _output(lines):
+    return "\n".join(lines + ["Not a sign-off. Schematic of vf_dicedfs_1; runs in build/signoff/x/spec"]) + "\n"
+
+
+def _capture_line(corner, **changes):
+    values = {"clk_q_fall": "1.9298e-10", "clk_q_rise": "1.6229e-10", "capture_0_errors": "0",
+              "capture_1_errors": "0"}
+    values.update(changes)
+    return f"dicedfs_capture {corner}: " + ", ".join(f"{key}={value}" for key, value in values.items()
+                                                      if value is not None)
+
+
+def test_output_is_read():
+    values = benchtable.parse_output(_output([_capture_line(corner) for corner in CORNERS]), CAPTURE, CORNERS)
+    assert values[TT]["clk_q_rise"] == pytest.approx(1.6229e-10)
+    assert values["ff_3p60V_m40C"]["capture_1_errors"] == 0
+
+
+@pytest.mark.parametrize("line, message", [
+    (_capture_line(TT, clk_q_rise=None), "no clk_q_rise"),
+    (_capture_line(TT, clk_q_rise="none"), "is not a number"),
+    (_capture_line(TT, capture_0_errors="0x"), "is not a number"),
+    (_capture_line(TT, extra_figure="1"), "printed but not in the table"),
+    ("dicedfs_capture tt_3p30V_27C: ngspice: vector q is not available; see run.log", "unreadable line"),
+    ("", "no figures for tt_3p30V_27C"),
+    (_capture_line("nokit_corner"), "not in the limits"),
+])
+def test_bad_output_fails(line, message):
+    lines = [line] + [_capture_line(corner) for corner in CORNERS[1:]]
+    with pytest.raises(TableError, match=message):
+        benchtable.parse_output(_output(lines), CAPTURE, CORNERS)
+
+
+def test_two_lines_for_one_corner_fail():
+    lines = [_capture_line(corner) for corner in CORNERS] + [_capture_line(TT)]
+    with pytest.raises(TableError, match="two lines"):
+        benchtable.parse_output(_output(lines), CAPTURE, CORNERS)
+
+
+def test_run_folder_is_read():
+    assert benchtable.run_folder(_output([])) == Path("build/signoff/x/spec")
+    with pytest.raises(TableError, match="no run folder"):
+        benchtable.run_folder("dicedfs_capture tt: a=1\n")
+
+
+STRIKE_HEADER = "state,net,drain,before_v,lowest_v,highest_v,result,nodes\n"
+
+
+def test_strike_list_is_read(tmp_path):
+    path = tmp_path / "strikes.csv"
+    path.write_text(STRIKE_HEADER + "q0_clk0,mx1,N+,3.3,-0.59,3.3,recovered,\nq0_clk0,s1,P+,0,0,3.9,upset,sx2 q\n")
+    rows = benchtable.read_strikes(path)
+    assert [row["result"] for row in rows] == ["recovered", "upset"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (STRIKE_HEADER, "no strikes"),
+    ("state,net,result\nq0_clk0,mx1,recovered\n", "not the columns"),
+    (STRIKE_HEADER + "q0_clk0,mx1,N+,3.3,-0.59,3.3,flipped,\n", "unknown result"),
+])
+def test_bad_strike_list_fails(tmp_path, text, message):
+    path = tmp_path / "strikes.csv"
+    path.write_text(text)
+    with pytest.raises(TableError, match=message):
+        benchtable.read_strikes(path)
+
+
+def test_missing_strike_list_fails(tmp_path):
+    with pytest.raises(TableError, match="no strike list"):
+        benchtable.read_strikes(tmp_path / "none.csv")
+
+
+def _data(changes=None):
+    values = {}
+    for bench in benchtable.BENCHES:
+        values[bench.name] = {corner: {figure.name: (figure.expected if figure.expected is not None else 2e-10)
+                                       for figure in bench.figures} for corner in CORNERS}
+    for (bench, corner, name), value in (changes or {}).items():
+        values[bench][corner][name] = value
+    strikes = {corner: [{"state": "q0_clk0", "net": "mx1", "drain": "N+", "result": "recovered", "nodes": ""}]
+               for corner in CORNERS}
+    return {"corners": CORNERS, "netlist": Path("cells/vf_dicedfs_1.spice"), "sha256": "0" * 64,
+            "values": values, "strikes": strikes}
+
+
+PARAMS = {"strike_let": 37, "strike_depth_um": 2.0, "strike_tr_ps": 10, "strike_tf_ps": 200,
+          "strike_qmax_factor": 2, "strike_settle_ns": 2.5}
+
+
+def test_document_has_a_row_per_figure_and_names_its_run():
+    text = benchtable.document(_data(), "COMMAND", PARAMS, read_corners(LIMITS))
+    assert text.startswith(".. generated by vaultflop.strike.benchtable")
+    assert "sha256 " + "0" * 64 in " ".join(text.split()) and "\n    COMMAND\n" in text
+    for bench in benchtable.BENCHES:
+        for figure in bench.figures:
+            assert sum(1 for line in text.splitlines() if line.startswith(figure.name + " ")
+                       or line.startswith(figure.name + "  ")) == 1, figure.name
+    assert "strike_qmax = 1531.8 fC" in " ".join(text.split())
+    assert "0.200" in text
+    assert "away from their expected value" not in text
+
+
+def test_document_lists_each_figure_off_its_expected_value():
+    changes = {("dicedfs_set", "ss_3p00V_125C", "set_clk0_master_errors"): 4,
+               ("dicedfs_set", "ff_3p60V_m40C", "set_clk0_master_errors"): 3,
+               ("dicedfs_release", TT, "release_rise_early_q"): 1}
+    text = benchtable.document(_data(changes), "COMMAND", PARAMS, read_corners(LIMITS))
+    flat = " ".join(text.split())
+    assert "set_clk0_master_errors at ss_3p00V_125C, ff_3p60V_m40C." in flat
+    assert "release_rise_early_q at tt_3p30V_27C." in flat
+
+
+def test_document_lists_strikes_that_did_not_recover():
+    data = _data()
+    data["strikes"]["ss_3p00V_125C"].append({"state": "q1_clk0", "net": "s2", "drain": "N+",
+                                              "result": "upset", "nodes": "sx2 q"})
+    text = benchtable.document(data, "COMMAND", PARAMS, read_corners(LIMITS))
+    assert "did not recover" in text
+    assert any(line.split()[:5] == ["ss_3p00V_125C", "q1_clk0", "s2", "N+", "upset"] for line in text.splitlines())
+
+
+def test_reuse_of_runs_on_another_netlist_fails(tmp_path):
+    netlist = tmp_path / "vf_dicedfs_1.spice"
+    netlist.write_text(LATCH.read_text())
+    outputs = tmp_path / "outputs"
+    outputs.mkdir()
+    (outputs / "netlist.json").write_text(json.dumps({"sha256": "f" * 64}))
+    with pytest.raises(TableError, match="another netlist"):
+        benchtable.collect(benchtable.CONFIG, str(tmp_path), LIMITS, outputs, rerun=False)
+
+
+def test_missing_netlist_for_the_table_fails(tmp_path):
+    with pytest.raises(TableError, match="no netlist"):
+        benchtable.collect(benchtable.CONFIG, str(tmp_path), LIMITS, tmp_path / "outputs", rerun=False)
+
+
+def test_strike_parameters_are_read_from_the_limits():
+    params = benchtable.corner_params(LIMITS, CORNERS)
+    limits = tomllib.loads(LIMITS.read_text())
+    assert params == limits["corner"][0]["params"]

@@ -1,0 +1,316 @@
+# ============================================================================
+# test_setb.py  Set-input strike bench: inputs, widths and bisection
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vaultflop.characterize import ngspice
+from vaultflop.characterize.corners import read_corners
+from vaultflop.netlist.library import netlist_cell
+from vaultflop.strike import setb
+from vaultflop.strike.setb import BenchError
+
+ROOT   = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "vaultflop.limits.toml"
+TT     = "tt_3p30V_27C"
+VDD    = 3.3
+LEVEL  = VDD / 2
+NS     = 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Condition as sign-off hands it over
+# ----------------------------------------------------------------------------
+
+def write_condition(folder: Path) -> dict:
+    corner = next(corner for corner in read_corners(LIMITS) if corner.name == TT)
+    params = next(entry for entry in tomllib.loads(LIMITS.read_text(encoding="utf-8"))["corner"]
+                  if entry["name"] == TT)["params"]
+    header = folder / "header.spice"
+    header.write_text(f"* {TT}\n" + corner.header() +
+                      "".join(f".param {name}={value}\n" for name, value in params.items()), encoding="utf-8")
+    netlist = folder / "cells.spice"
+    netlist.write_text(netlist_cell(setb.CELL, use_hdl21=False), encoding="utf-8")
+    extracted = folder / "extracted"
+    extracted.mkdir()
+    for cell in ("vf_inv_1", "vf_buf_4"):
+        shutil.copy(ROOT / "cells" / f"{cell}.spice", extracted)
+    return {"SIGNOFF_CORNER": TT, "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
+            "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_DIR": str(folder / "run"),
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "extracted": str(extracted)}
+
+
+@pytest.fixture
+def condition(tmp_path):
+    return write_condition(tmp_path)
+
+
+def bench(variables, *arguments):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update({name: value for name, value in variables.items() if name.startswith("SIGNOFF_")})
+    return subprocess.run([sys.executable, "-m", "vaultflop.strike", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_condition_reads(condition):
+    read = setb.read_condition(condition)
+    assert (read.corner, read.process, read.vdd, read.temp) == (TT, "tt", VDD, 27.0)
+    assert read.settle == pytest.approx(2.5 * NS)
+    netlists = setb.Netlists.find(read, Path(condition["extracted"]))
+    assert netlists.ports[setb.CELL] == ["Q", "D", "CLK", "SET_B", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"SIGNOFF_TEMP": None}, "SIGNOFF_TEMP is not set"),
+    ({"SIGNOFF_VDD": "3.3V"}, "SIGNOFF_VDD is not a number"),
+    ({"SIGNOFF_HEADER": "/nonexistent/header.spice"}, "SIGNOFF_HEADER names no file"),
+    ({"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "SIGNOFF_NETLIST names no file"),
+    ({"SIGNOFF_PROCESS": "nokit"}, "SIGNOFF_PROCESS 'nokit'"),
+    ({"SIGNOFF_VDD": "3.0"}, "SIGNOFF_HEADER gives vdd 3.3, SIGNOFF_VDD 3"),
+])
+def test_bad_condition_fails(condition, change, message):
+    for name, value in change.items():
+        if value is None:
+            del condition[name]
+        else:
+            condition[name] = value
+    result = bench(condition, "setb", "--jobs", "1", "--extracted", condition["extracted"])
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not re.search(r"^\w+ = ", result.stdout, re.M)
+
+
+def test_missing_extracted_inverter_fails(condition):
+    os.remove(Path(condition["extracted"]) / "vf_inv_1.spice")
+    result = bench(condition, "setb", "--jobs", "1", "--extracted", condition["extracted"])
+    assert result.returncode != 0
+    assert "no extracted netlist" in result.stderr and "vf_inv_1.spice" in result.stderr
+
+
+def test_header_without_strike_model_fails(condition):
+    header = Path(condition["SIGNOFF_HEADER"])
+    header.write_text(re.sub(r"^\.param strike_settle_ns=.*$", "", header.read_text(), flags=re.M))
+    with pytest.raises(BenchError, match="strike_settle_ns"):
+        setb.read_condition(condition)
+
+
+def test_netlist_without_storage_node_fails(condition):
+    netlist = Path(condition["SIGNOFF_NETLIST"])
+    netlist.write_text(re.sub(r"\bsx3\b", "sx9", netlist.read_text()))
+    with pytest.raises(BenchError, match="no net sx3"):
+        setb.Netlists.find(setb.read_condition(condition), Path(condition["extracted"]))
+
+
+def test_ports_follow_the_netlist_order(tmp_path):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text("* extracted\n.subckt vf_inv_1 VDD VSS\n+ A Y\nX0 Y A VSS VSS sg13_hv_nmos\n.ends\n")
+    ports = setb.subckt_ports(netlist, "vf_inv_1")
+    line = setb.instance("x1", "vf_inv_1", ports, {"Y": "out", "A": "in", "VDD": "vdd", "VSS": "vss"})
+    assert line == "x1 vdd vss in out vf_inv_1\n"
+
+
+def test_unknown_bench_fails():
+    result = bench({}, "nosuchbench")
+    assert result.returncode != 0
+    assert "invalid choice" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Low pulse width
+# ----------------------------------------------------------------------------
+# Straight edges of 100 ps from VDD to a bottom and back, so the crossings of
+# VDD/2 are known by hand.
+
+EDGE = 100e-12
+
+
+def dip(time, start, flat, bottom):
+    """VDD falling to bottom over EDGE from start, flat, and rising over EDGE."""
+    fall = np.clip((time - start) / EDGE, 0, 1)
+    rise = np.clip((time - start - EDGE - flat) / EDGE, 0, 1)
+    return VDD - (VDD - bottom) * (fall - rise)
+
+
+def hand_width(flat, bottom):
+    depth = (VDD - LEVEL) / (VDD - bottom)
+    return flat + 2 * EDGE * (1 - depth)
+
+
+TIME = np.linspace(0, 5 * NS, 50001)
+
+
+def test_dip_just_below_half_has_its_width():
+    bottom = LEVEL - 0.01
+    width = setb.low_width(TIME, dip(TIME, 1 * NS, 0.4 * NS, bottom), LEVEL)
+    assert width == pytest.approx(hand_width(0.4 * NS, bottom), rel=1e-3)
+    assert width > 0.4 * NS
+
+
+def test_dip_just_above_half_has_none():
+    assert setb.low_width(TIME, dip(TIME, 1 * NS, 0.4 * NS, LEVEL + 0.01), LEVEL) == 0.0
+
+
+def test_full_dip_is_measured_at_half():
+    width = setb.low_width(TIME, dip(TIME, 1 * NS, 0.7 * NS, 0.0), LEVEL)
+    assert width == pytest.approx(0.7 * NS + EDGE, rel=1e-4)
+
+
+def test_flat_waveform_has_no_width():
+    assert setb.low_width(TIME, np.full_like(TIME, VDD), LEVEL) == 0.0
+
+
+def test_dip_that_never_returns_fails():
+    values = dip(TIME, 4 * NS, 2 * NS, 0.0)
+    with pytest.raises(BenchError, match="still below"):
+        setb.low_width(TIME, values, LEVEL)
+
+
+def test_waveform_starting_low_fails():
+    with pytest.raises(BenchError, match="starts below"):
+        setb.low_width(TIME, VDD - dip(TIME, 1 * NS, 1 * NS, 0.0), LEVEL)
+
+
+@pytest.mark.parametrize("widths", [(0.3 * NS, 0.8 * NS), (0.8 * NS, 0.3 * NS)])
+def test_widest_of_two_dips_in_either_order(widths):
+    values = np.minimum(dip(TIME, 0.5 * NS, widths[0] - EDGE, 0.0), dip(TIME, 2.5 * NS, widths[1] - EDGE, 0.0))
+    assert setb.low_width(TIME, values, LEVEL) == pytest.approx(0.8 * NS, rel=1e-4)
+
+
+@pytest.mark.parametrize("garble", ["nan", "time", "short"])
+def test_garbled_waveform_fails(garble):
+    time, values = TIME.copy(), dip(TIME, 1 * NS, 0.4 * NS, 0.0)
+    if garble == "nan":
+        values[100] = np.nan
+    elif garble == "time":
+        time[200] = time[199]
+    else:
+        time, values = time[:1], values[:1]
+    with pytest.raises(BenchError):
+        setb.low_width(time, values, LEVEL)
+
+
+# ----------------------------------------------------------------------------
+# Applied SET_B pulses
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width", [0.0, 0.5 * setb.EDGE, setb.EDGE, 1.01 * setb.EDGE, 2 * NS])
+def test_applied_pulse_crosses_half_at_its_width(width):
+    time, values = zip(*setb.pulse_points(VDD, 1 * NS, width))
+    fine = np.linspace(0, 5 * NS, 500001)
+    wave = np.interp(fine, time, values)
+    assert setb.low_width(fine, wave - 1e-9, LEVEL) == pytest.approx(width, abs=2e-14)
+    assert min(values) == pytest.approx(max(0.0, LEVEL - VDD * width / (2 * setb.EDGE)))
+
+
+# ----------------------------------------------------------------------------
+# Upset check
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("clock", [0, 1])
+def test_stored_state_has_no_wrong_node(clock):
+    assert setb.wrong_nodes(setb.stored_levels(VDD, clock), VDD, clock) == []
+
+
+@pytest.mark.parametrize("clock", [0, 1])
+@pytest.mark.parametrize("node", ["q", "mx1", "mx2", "sx3", "sx4"])
+def test_node_just_past_half_is_wrong(clock, node):
+    final = setb.stored_levels(VDD, clock)
+    high = final[node] > LEVEL
+    final[node] = LEVEL - 0.01 if high else LEVEL + 0.01
+    assert setb.wrong_nodes(final, VDD, clock) == [node]
+    final[node] = LEVEL + 0.01 if high else LEVEL - 0.01
+    assert setb.wrong_nodes(final, VDD, clock) == []
+
+
+def test_master_follows_d_only_while_clock_is_low():
+    assert setb.stored_levels(VDD, 0)["mx1"] == VDD
+    assert setb.stored_levels(VDD, 1)["mx1"] == 0.0
+    for clock in (0, 1):
+        assert setb.stored_levels(VDD, clock)["sx1"] == 0.0
+
+
+def strike(glitch, upset=()):
+    return setb.StrikeResult(setb.DRAINS[0], 0, glitch, list(upset), 0.0, VDD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_counts_upsets_and_takes_widest_glitch(order):
+    strikes = [strike(0.6 * NS), strike(1.2 * NS, ["q", "sx2"]), strike(0.9 * NS)][::order]
+    assert setb.summary(strikes) == (1, 1.2 * NS)
+
+
+def test_summary_of_no_strikes_fails():
+    with pytest.raises(BenchError):
+        setb.summary([])
+
+
+# ----------------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------------
+
+BOUNDARY = 2.345 * NS
+
+
+def counting(boundary):
+    calls = []
+
+    def sets(width):
+        calls.append(width)
+        return width > boundary
+    return sets, calls
+
+
+def test_bisection_finds_boundary_within_resolution():
+    sets, calls = counting(BOUNDARY)
+    found = setb.bisect(sets, 0.0, 8 * NS, 8)
+    assert found <= BOUNDARY < found + 8 * NS / 2 ** 8
+    assert len(calls) == 8 + 2
+
+
+def test_bisection_upper_bound_that_does_not_set_fails():
+    sets, _ = counting(9 * NS)
+    with pytest.raises(BenchError, match="does not set"):
+        setb.bisect(sets, 0.0, 8 * NS, 8)
+
+
+def test_bisection_lower_bound_that_sets_fails():
+    sets, _ = counting(-1.0)
+    with pytest.raises(BenchError, match="already sets"):
+        setb.bisect(sets, 0.0, 8 * NS, 8)
+
+
+# ----------------------------------------------------------------------------
+# Glitch width against ngspice's own measurement
+# ----------------------------------------------------------------------------
+# A vf_buf_4 holding its output high on a leaf load is struck at its output
+# drain, and the width that the bench reads from the waveform is compared with
+# a trig/targ measurement of the same run.
+
+def test_glitch_width_matches_ngspice_measure(condition, tmp_path):
+    read = setb.read_condition(condition)
+    buffer = Path(condition["extracted"]) / "vf_buf_4.spice"
+    deck = (f"* glitch width of a struck vf_buf_4\n.include {read.header}\n.include {buffer}\n"
+            f".include {setb.STRIKE}\n"
+            "Vvdd vdd 0 {vdd}\nVvss vss 0 0\nVa a vss {vdd}\n"
+            "xbuf x a vdd vss vf_buf_4\nCload x vss 150f\n"
+            "Bstrike x vss I = strike_i(time - 0.1n, strike_qmax) * strike_clamp(v(vss) - v(x))\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+            "tran 1p 2.5n 0 5p\n"
+            f"meas tran glitch trig v(x) val={LEVEL:g} fall=1 targ v(x) val={LEVEL:g} rise=1\n"
+            "print glitch\nwrdata wave.txt v(x)\n.endc\n.end\n")
+    folder = tmp_path / "glitch"
+    log = ngspice.run(folder, "glitch.sp", deck)
+    measured = float(re.search(r"^glitch\s*=\s*(\S+)", log, re.M).group(1))
+    wave = ngspice.read_columns(folder / "wave.txt", folder / "glitch.sp", ["v(x)"])
+    width = setb.low_width(wave["time"], wave["v(x)"], LEVEL)
+    assert 0.2 * NS < measured < 2 * NS
+    assert width == pytest.approx(measured, rel=0.002)

@@ -1,0 +1,414 @@
+# ============================================================================
+# dicedfs_strike.py  Strikes on every internal net of vf_dicedfs_1
+# ============================================================================
+
+import argparse
+import csv
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from vaultflop.characterize import ngspice
+from vaultflop.characterize.ngspice import SimulationError
+from vaultflop.netlist.spice import NetlistError, statements
+
+ROOT    = Path(__file__).resolve().parents[2]
+STRIKE  = ROOT / "benches" / "strike.inc"
+CELL    = "vf_dicedfs_1"
+PORTS   = ("Q", "D", "CLK", "SET_B", "VDD", "VSS")
+STORAGE = tuple(f"{latch}{index}" for latch in ("mx", "sx") for index in range(1, 5))
+DETAIL  = "dicedfs_strike.csv"
+
+STRIKE_AT = 0.2e-9       # strike after the stored state is released
+STEP      = 1e-12
+MAX_STEP  = 10e-12
+FINE_STEP = 2e-12        # a fifth of the strike's rise
+FINE_SPAN = 200e-12
+BAND      = 0.1          # of vdd, about each rail
+COPIES    = 4            # strikes in one transient
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    vdd:     float
+    settle:  float       # s after the strike
+    header:  Path
+    netlist: Path
+    folder:  Path
+
+
+@dataclass(frozen=True)
+class State:
+    q:   int
+    clk: int
+
+    @property
+    def label(self) -> str:
+        return f"q{self.q}_clk{self.clk}"
+
+    @property
+    def d(self) -> int:
+        return 1 - self.q
+
+    def levels(self) -> dict:
+        # The master follows D = !Q while CLK is low.
+        master = self.q if self.clk else self.d
+        levels = {"q": self.q}
+        for latch, value in (("mx", master), ("sx", self.q)):
+            for index in range(1, 5):
+                levels[f"{latch}{index}"] = value if index % 2 else 1 - value
+        return levels
+
+
+STATES = tuple(State(q, clk) for q in (0, 1) for clk in (0, 1))
+
+
+@dataclass(frozen=True)
+class Strike:
+    state: State
+    net:   str
+    drain: str           # N+ pulls the net down, P+ pulls it up
+    start: float         # net level before the strike, V
+
+
+@dataclass(frozen=True)
+class Result:
+    strike:  Strike
+    lowest:  float       # struck net after the strike, V
+    highest: float
+    upset:   tuple       # nodes on the wrong side of vdd/2 at the end
+    loose:   tuple       # nodes on the right side but outside the band
+
+
+# ----------------------------------------------------------------------------
+# Condition from the environment
+# ----------------------------------------------------------------------------
+
+def _variable(environ, name) -> str:
+    value = environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def _number(environ, name) -> float:
+    text = _variable(environ, name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {text!r}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise BenchError(f"{name} is not a positive number: {text!r}")
+    return value
+
+
+def _file(environ, name) -> Path:
+    path = Path(_variable(environ, name))
+    if not path.is_file():
+        raise BenchError(f"{name} names no file: {path}")
+    return path.resolve()
+
+
+def read_condition(environ) -> Condition:
+    return Condition(
+        vdd=_number(environ, "SIGNOFF_VDD"),
+        settle=_number(environ, "SIGNOFF_STRIKE_SETTLE_NS") * 1e-9,
+        header=_file(environ, "SIGNOFF_HEADER"),
+        netlist=_file(environ, "SIGNOFF_NETLIST"),
+        folder=Path(_variable(environ, "SIGNOFF_DIR")).resolve(),
+    )
+
+
+# ----------------------------------------------------------------------------
+# Nets of the cell
+# ----------------------------------------------------------------------------
+
+def _element_nets(tokens) -> list:
+    kind = tokens[0][0].lower()
+    plain = [token for token in tokens[1:] if "=" not in token]
+    if kind in "xm":
+        # terminals, then the model or subcircuit
+        if len(plain) < 3:
+            raise BenchError(f"element {tokens[0]} has too few terminals")
+        return plain[:-1]
+    if kind in "cr":
+        if len(plain) != 3:
+            raise BenchError(f"element {tokens[0]} is not NAME NET NET VALUE")
+        return plain[:2]
+    raise BenchError(f"element {tokens[0]} is of a kind that this bench does not read")
+
+
+def read_nets(path, cell=CELL) -> list:
+    """Internal nets of the cell, lower case, in order of first use."""
+    path = Path(path)
+    try:
+        lines = statements(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise BenchError(f"{path}: no such netlist") from None
+    except (UnicodeDecodeError, NetlistError) as error:
+        raise BenchError(f"{path}: {error}") from None
+
+    starts = [index for index, tokens in enumerate(lines)
+              if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell]
+    if len(starts) != 1:
+        raise BenchError(f"{path}: {len(starts)} definitions of {cell}, expected one")
+    start = starts[0]
+    ports = tuple(token.upper() for token in lines[start][2:])
+    if ports != PORTS:
+        raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+
+    nets = []
+    for tokens in lines[start + 1:]:
+        keyword = tokens[0].lower()
+        if keyword == ".ends":
+            break
+        if keyword.startswith("."):
+            raise BenchError(f"{path}: {' '.join(tokens)} inside {cell}")
+        try:
+            found = _element_nets(tokens)
+        except BenchError as error:
+            raise BenchError(f"{path}: {error}") from None
+        for net in found:
+            net = net.lower()
+            if net.upper() not in PORTS and net not in nets:
+                nets.append(net)
+    else:
+        raise BenchError(f"{path}: {cell} has no .ends")
+
+    missing = [node for node in STORAGE if node not in nets]
+    if missing:
+        raise BenchError(f"{path}: {cell} has no storage node {', '.join(missing)}")
+    return nets
+
+
+# ----------------------------------------------------------------------------
+# Levels and judgement
+# ----------------------------------------------------------------------------
+
+def drains(level: float, vdd: float) -> list:
+    """Drains whose strike moves a net away from its level."""
+    if level >= (1 - BAND) * vdd:
+        return ["N+"]
+    if level <= BAND * vdd:
+        return ["P+"]
+    return ["N+", "P+"]
+
+
+def loose_nodes(values: dict, levels: dict, vdd: float) -> list:
+    """Nodes outside the band about the rail of their level."""
+    return [node for node, level in levels.items()
+            if (values[node] < (1 - BAND) * vdd if level else values[node] > BAND * vdd)]
+
+
+def wrong_nodes(values: dict, levels: dict, vdd: float) -> list:
+    """Nodes on the wrong side of vdd/2."""
+    return [node for node, level in levels.items() if (values[node] > vdd / 2) != bool(level)]
+
+
+def judge(strike: Strike, times, waves: dict, net_wave, vdd: float, end: float) -> Result:
+    levels = strike.state.levels()
+    where = f"{strike.state.label} {strike.net} {strike.drain}"
+    if times[-1] < end * (1 - 1e-6):
+        raise BenchError(f"{where}: the run stops at {times[-1]:.4g} s, before {end:.4g} s")
+
+    before = {node: float(np.interp(STRIKE_AT, times, wave)) for node, wave in waves.items()}
+    moved = loose_nodes(before, levels, vdd)
+    if moved:
+        raise BenchError(f"{where}: the stored state did not hold before the strike at "
+                         f"{', '.join(moved)}")
+
+    after = {node: float(wave[-1]) for node, wave in waves.items()}
+    upset = wrong_nodes(after, levels, vdd)
+    loose = [node for node in loose_nodes(after, levels, vdd) if node not in upset]
+    struck = net_wave[times >= STRIKE_AT]
+    return Result(strike, float(struck.min()), float(struck.max()), tuple(upset), tuple(loose))
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def _level(value: int) -> str:
+    return "{vdd}" if value else "0"
+
+
+def _column(copy: int, node: str) -> str:
+    return f"v(q{copy})" if node == "q" else f"v(x{copy}.{node})"
+
+
+def _copy(copy: int, d: str, clk: str, state: State) -> list:
+    levels = state.levels()
+    initial = " ".join(f"v(x{copy}.{node})={_level(levels[node])}" for node in STORAGE)
+    return [f"X{copy} q{copy} {d} {clk} setb vdd vss {CELL}", f".ic {initial}"]
+
+
+def _opening(title: str, condition: Condition, strike: bool) -> list:
+    lines = [f"* {title}", f".include {condition.header}"]
+    if strike:
+        lines += [f".include {STRIKE}", f".param strike_at = {STRIKE_AT:g}"]
+    lines += [f".include {condition.netlist}", "",
+              "VDD vdd  0 {vdd}", "VSS vss  0 0", "VSB setb 0 {vdd}"]
+    return lines
+
+
+def _closing(stop: float, wave: str, columns: list) -> list:
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}",
+            f"wrdata {wave} {' '.join(columns)}", ".endc", ".end", ""]
+
+
+def levels_deck(condition: Condition, nets: list) -> tuple:
+    lines = _opening(f"{CELL} net levels in the four stored states", condition, strike=False)
+    columns = []
+    for copy, state in enumerate(STATES):
+        lines += [f"VD{copy} d{copy} 0 {_level(state.d)}", f"VC{copy} clk{copy} 0 {_level(state.clk)}"]
+        lines += _copy(copy, f"d{copy}", f"clk{copy}", state)
+        columns += [_column(copy, node) for node in ["q", *nets]]
+    return "\n".join(lines + _closing(STRIKE_AT, "levels.txt", columns)), columns
+
+
+def strike_deck(condition: Condition, state: State, strikes: list) -> tuple:
+    lines = _opening(f"{CELL} strikes in state {state.label}", condition, strike=True)
+    lines += [f"VD d 0 {_level(state.d)}", f"VC clk 0 {_level(state.clk)}"]
+
+    # The corners of this source are breakpoints, which hold the run to fine
+    # steps while the strike current is fast and let it take MAX_STEP after.
+    marks = [STRIKE_AT + index * FINE_STEP for index in range(round(FINE_SPAN / FINE_STEP) + 1)]
+    corners = " ".join(f"{mark:.6g} {index % 2}" for index, mark in enumerate(marks))
+    lines += [f"VMARK mark 0 PWL(0 0 {corners})", "RMARK mark 0 1k"]
+    columns = []
+    for copy, strike in enumerate(strikes):
+        node = f"x{copy}.{strike.net}"
+        lines += _copy(copy, "d", "clk", state)
+        if strike.drain == "N+":
+            lines.append(f"B{copy} {node} vss I = strike_i(time - strike_at, strike_qmax)"
+                         f" * strike_clamp(v(vss) - v({node}))")
+        else:
+            lines.append(f"B{copy} vdd {node} I = strike_i(time - strike_at, strike_qmax)"
+                         f" * strike_clamp(v({node}) - v(vdd))")
+        columns += [_column(copy, name) for name in ["q", *STORAGE]]
+        if strike.net not in STORAGE:
+            columns.append(_column(copy, strike.net))
+    stop = STRIKE_AT + condition.settle
+    return "\n".join(lines + _closing(stop, "strike.txt", columns)), columns
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def plan(condition: Condition, nets: list) -> list:
+    deck, columns = levels_deck(condition, nets)
+    folder = condition.folder / "levels"
+    ngspice.run(folder, "levels.sp", deck)
+    waves = ngspice.read_columns(folder / "levels.txt", "levels.sp", columns)
+
+    strikes = []
+    for copy, state in enumerate(STATES):
+        values = {node: float(waves[_column(copy, node)][-1]) for node in ["q", *nets]}
+        moved = loose_nodes(values, state.levels(), condition.vdd)
+        if moved:
+            raise BenchError(f"{state.label}: the stored state did not hold at {', '.join(moved)}")
+        for net in nets:
+            strikes += [Strike(state, net, drain, values[net]) for drain in drains(values[net], condition.vdd)]
+    return strikes
+
+
+def batches(strikes: list) -> list:
+    """Strikes of one state, at most COPIES to a run."""
+    result = []
+    for state in STATES:
+        own = [strike for strike in strikes if strike.state == state]
+        result += [(state, index // COPIES, own[index:index + COPIES]) for index in range(0, len(own), COPIES)]
+    return result
+
+
+def run_batch(condition: Condition, state: State, number: int, strikes: list) -> list:
+    deck, columns = strike_deck(condition, state, strikes)
+    folder = condition.folder / f"{state.label}_{number}"
+    ngspice.run(folder, "strike.sp", deck)
+    waves = ngspice.read_columns(folder / "strike.txt", "strike.sp", columns)
+    times = waves["time"]
+    end = STRIKE_AT + condition.settle
+
+    results = []
+    for copy, strike in enumerate(strikes):
+        nodes = {name: waves[_column(copy, name)] for name in ["q", *STORAGE]}
+        net_wave = waves[_column(copy, strike.net)]
+        results.append(judge(strike, times, nodes, net_wave, condition.vdd, end))
+    return results
+
+
+def verdict(result: Result) -> str:
+    if result.upset:
+        return "upset"
+    return "unsettled" if result.loose else "recovered"
+
+
+def write_detail(path: Path, results: list) -> None:
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["state", "net", "drain", "before_v", "lowest_v", "highest_v", "result", "nodes"])
+        for result in results:
+            strike = result.strike
+            writer.writerow([strike.state.label, strike.net, strike.drain, f"{strike.start:.4f}",
+                             f"{result.lowest:.4f}", f"{result.highest:.4f}", verdict(result),
+                             " ".join(result.upset or result.loose)])
+
+
+def figures(results: list) -> dict:
+    verdicts = [verdict(result) for result in results]
+    return {
+        "strikes":          len(results),
+        "strike_upsets":    verdicts.count("upset"),
+        "strike_unsettled": verdicts.count("unsettled"),
+    }
+
+
+def main(argv=None, environ=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m vaultflop.strike.dicedfs_strike",
+                                     description=f"Strike every internal net of {CELL} at one condition.")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice workers at once")
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    environ = os.environ if environ is None else environ
+
+    started = time.monotonic()
+    try:
+        condition = read_condition(environ)
+        nets = read_nets(condition.netlist)
+        strikes = plan(condition, nets)
+        runs = batches(strikes)
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            jobs = [pool.submit(run_batch, condition, *run) for run in runs]
+            try:
+                results = [result for job in jobs for result in job.result()]
+            except BaseException:
+                for job in jobs:
+                    job.cancel()
+                raise
+    except (BenchError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    write_detail(condition.folder / DETAIL, results)
+    print(f"{len(results)} strikes in {len(runs) + 1} ngspice runs, {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
+    for name, value in figures(results).items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

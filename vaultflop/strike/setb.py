@@ -1,0 +1,617 @@
+# ============================================================================
+# setb.py  Strikes on the SET_B tree of vf_dicedfs_1
+# ============================================================================
+
+"""
+The path of the vf_csr16 set tree from the root filter to one flip-flop is
+built from the extracted vf_inv_1 and vf_buf_4 and the vf_dicedfs_1 netlist
+that sign-off hands over. An ideal source at 0 V stands for the output of
+vf_setflt_1, which is not built yet, so the output drain of the root filter
+is not struck here. The lumped pins on each leaf are a capacitor equal to the
+SET_B pin capacitance that the bench measures at the same condition.
+
+A strike upsets the cell when Q or any of the eight storage nodes ends the
+run on the wrong side of VDD/2.
+"""
+
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from vaultflop.characterize import ngspice
+from vaultflop.characterize.corners import PROCESSES
+from vaultflop.characterize.ngspice import SimulationError
+
+ROOT      = Path(__file__).resolve().parents[2]
+EXTRACTED = ROOT / "build" / "extracted"
+STRIKE    = ROOT / "benches" / "strike.inc"
+GENERATOR = "vaultflop.strike setb"
+CELL      = "vf_dicedfs_1"
+
+# ----------------------------------------------------------------------------
+# Set tree of vf_csr16
+# ----------------------------------------------------------------------------
+
+BUFFERS      = 2          # vf_buf_4 inputs on the vf_inv_1 output
+PINS         = 8          # SET_B pins on each vf_buf_4 output
+ROOT_WIRE_FF = 20         # wire on the vf_inv_1 output
+LEAF_WIRE_FF = 40         # wire on each vf_buf_4 output
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+T_STRIKE      = 0.2e-9    # strike or SET_B edge after the stored state is released
+EDGE          = 50e-12    # full-swing edge of an applied SET_B pulse
+STEP          = 1e-12
+MAX_STEP      = 10e-12
+FINE_STEP     = 2e-12     # forced steps while the strike current is fast
+FINE_SPAN     = 100e-12
+PIN_HOLD      = 0.5e-9    # SET_B low while its pin charge is measured
+PIN_SETTLE    = 1.0e-9
+REJECTION_MAX = 8e-9      # applied pulse that must set the cell
+BISECTIONS    = 8
+
+PORTS = {
+    CELL:       ("Q", "D", "CLK", "SET_B", "VDD", "VSS"),
+    "vf_inv_1": ("Y", "A", "VDD", "VSS"),
+    "vf_buf_4": ("X", "A", "VDD", "VSS"),
+}
+NETS = {
+    CELL:       ("mx1", "mx2", "mx3", "mx4", "sx1", "sx2", "sx3", "sx4", "s1", "s2", "f1", "late"),
+    "vf_inv_1": (),
+    "vf_buf_4": ("n1",),
+}
+STORAGE = ("mx1", "mx2", "mx3", "mx4", "sx1", "sx2", "sx3", "sx4")
+HEADER_PARAMS = ("vdd", "strike_let", "strike_depth_um", "strike_tr_ps", "strike_tf_ps",
+                 "strike_qmax_factor", "strike_settle_ns")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Condition:
+    corner:  str
+    process: str
+    vdd:     float
+    temp:    float
+    folder:  Path
+    header:  Path
+    netlist: Path
+    settle:  float        # s after the strike
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner} at {self.temp:g} C"
+
+
+@dataclass(frozen=True)
+class Drain:
+    name:  str
+    node:  str            # net of copy 0, {k} stands for the copy
+    kind:  str            # n or p
+
+
+# Drains on the path that can pull SET_B low while the filter output is low.
+DRAINS = (
+    Drain("vf_inv_1 Y, N+", "root{k}", "n"),
+    Drain("vf_buf_4 n1, P+", "xbuf{k}_0.n1", "p"),
+    Drain("vf_buf_4 X, N+", "leaf{k}", "n"),
+)
+
+
+# ----------------------------------------------------------------------------
+# Condition from the environment
+# ----------------------------------------------------------------------------
+
+def _variable(environ, name) -> str:
+    value = environ.get(name, "").strip()
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def _number(environ, name) -> float:
+    text = _variable(environ, name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {text!r}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is not a finite number: {text!r}")
+    return value
+
+
+def _file(environ, name) -> Path:
+    path = Path(_variable(environ, name))
+    if not path.is_file():
+        raise BenchError(f"{name} names no file: {path}")
+    return path.resolve()
+
+
+def header_values(path: Path) -> dict:
+    """Numeric .param and .temp values of a sign-off header."""
+    values = {}
+    for line in path.read_text(encoding="utf-8").lower().splitlines():
+        words = line.split()
+        if words[:1] == [".temp"] and len(words) == 2:
+            pairs = [("temp", words[1])]
+        elif words[:1] == [".param"]:
+            pairs = re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line[len(".param"):])
+        else:
+            continue
+        for name, text in pairs:
+            try:
+                values[name] = float(text)
+            except ValueError:
+                pass
+    return values
+
+
+def read_condition(environ) -> Condition:
+    corner = _variable(environ, "SIGNOFF_CORNER")
+    process = _variable(environ, "SIGNOFF_PROCESS")
+    if process not in PROCESSES:
+        raise BenchError(f"SIGNOFF_PROCESS {process!r} is not one of {', '.join(PROCESSES)}")
+    vdd = _number(environ, "SIGNOFF_VDD")
+    if vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD {vdd:g} is not a supply")
+    temp = _number(environ, "SIGNOFF_TEMP")
+    folder = Path(_variable(environ, "SIGNOFF_DIR")).resolve()
+    header = _file(environ, "SIGNOFF_HEADER")
+    netlist = _file(environ, "SIGNOFF_NETLIST")
+
+    # The decks take vdd and the strike model from the header, and the
+    # thresholds here come from the environment, so the two must agree.
+    values = header_values(header)
+    missing = [name for name in HEADER_PARAMS if name not in values]
+    if "temp" not in values:
+        missing.append(".temp")
+    if missing:
+        raise BenchError(f"SIGNOFF_HEADER {header} defines no numeric {', '.join(missing)}")
+    if abs(values["vdd"] - vdd) > 1e-9:
+        raise BenchError(f"SIGNOFF_HEADER gives vdd {values['vdd']:g}, SIGNOFF_VDD {vdd:g}")
+    if abs(values["temp"] - temp) > 1e-9:
+        raise BenchError(f"SIGNOFF_HEADER gives .temp {values['temp']:g}, SIGNOFF_TEMP {temp:g}")
+    settle = values["strike_settle_ns"] * 1e-9
+    if settle <= 0:
+        raise BenchError(f"SIGNOFF_HEADER gives strike_settle_ns {values['strike_settle_ns']:g}")
+    return Condition(corner, process, vdd, temp, folder, header, netlist, settle)
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def subckt_ports(path: Path, cell: str) -> list:
+    """Port order of one subckt, with the nets that the bench reaches checked."""
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise BenchError(f"no netlist {path} for {cell}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, body = None, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if ports is None:
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".ends":
+            break
+        else:
+            body.append(words)
+    if ports is None:
+        raise BenchError(f"{path} holds no subckt {cell}")
+    if sorted(port.upper() for port in ports) != sorted(PORTS[cell]):
+        raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS[cell])}")
+
+    nets = {word for words in body for word in words[1:]}
+    absent = [name for name in NETS[cell] if name not in nets]
+    if absent:
+        raise BenchError(f"{path}: {cell} has no net {', '.join(absent)}")
+    return [port.upper() for port in ports]
+
+
+def instance(name, cell, ports, connections) -> str:
+    return f"{name} {' '.join(connections[port] for port in ports)} {cell}\n"
+
+
+@dataclass(frozen=True)
+class Netlists:
+    flop:     Path
+    inverter: Path
+    buffer:   Path
+    ports:    dict
+
+    @classmethod
+    def find(cls, condition, extracted: Path):
+        inverter = Path(extracted) / "vf_inv_1.spice"
+        buffer = Path(extracted) / "vf_buf_4.spice"
+        for path in (inverter, buffer):
+            if not path.is_file():
+                raise BenchError(f"no extracted netlist {path}")
+        if not STRIKE.is_file():
+            raise BenchError(f"no strike model {STRIKE}")
+        ports = {CELL: subckt_ports(condition.netlist, CELL),
+                 "vf_inv_1": subckt_ports(inverter, "vf_inv_1"),
+                 "vf_buf_4": subckt_ports(buffer, "vf_buf_4")}
+        return cls(condition.netlist, inverter.resolve(), buffer.resolve(), ports)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def stored_levels(vdd, clock) -> dict:
+    """Storage nodes with Q = 0 and D = 1. The master follows D while CLK is low."""
+    master_x1 = vdd if clock == 0 else 0.0
+    levels = {"mx1": master_x1, "mx3": master_x1, "mx2": vdd - master_x1, "mx4": vdd - master_x1,
+              "sx1": 0.0, "sx3": 0.0, "sx2": vdd, "sx4": vdd, "q": 0.0}
+    return levels
+
+
+def _preamble(condition, netlists, title, strikes=False) -> str:
+    lines = [f"* {title}\n",
+             f".include {condition.header}\n",
+             f".include {netlists.flop}\n"]
+    if strikes:
+        lines += [f".include {netlists.inverter}\n",
+                  f".include {netlists.buffer}\n",
+                  f".include {STRIKE}\n"]
+
+    # The off stacks of the set filter leave nodes held by leakage alone. The
+    # operating point gets more iterations and a start on the set lines (see
+    # _initial), because otherwise it needs gmin stepping, which fails at
+    # ss 27 C and which the runner counts as a failure.
+    lines.append(".options itl1=300\n")
+    lines.append("Vvdd vdd 0 {vdd}\nVvss vss 0 0\nVd d vss {vdd}\n")
+    return "".join(lines)
+
+
+def _flop(netlists, name, q, clock, setb) -> str:
+    connections = {"Q": q, "D": "d", "CLK": clock, "SET_B": setb, "VDD": "vdd", "VSS": "vss"}
+    return instance(name, CELL, netlists.ports[CELL], connections)
+
+
+def _initial(condition, flop, clock) -> str:
+    levels = stored_levels(condition.vdd, clock)
+    lines = [f".ic v({flop}.{node})={levels[node]:g}\n" for node in STORAGE]
+
+    # set lines at rest
+    rest = {"s1": 0.0, "s2": 0.0, "f1": 0.0, "late": condition.vdd}
+    lines.append(".nodeset " + " ".join(f"v({flop}.{node})={level:g}" for node, level in rest.items()) + "\n")
+    return "".join(lines)
+
+
+def _control(stop, wave, vectors) -> str:
+    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+            f"tran {STEP:g} {stop:.6g} 0 {MAX_STEP:g}\n"
+            f"wrdata {wave} {' '.join(vectors)}\n"
+            ".endc\n.end\n")
+
+
+def strike_deck(condition, netlists, clock, pin_farad) -> tuple:
+    """One copy of the path for each drain, all struck at the same time."""
+    lines = [_preamble(condition, netlists, f"setb_strike: {CELL} with CLK = {clock}, "
+                                            f"{condition.label}", strikes=True)]
+    lines.append(f"Vclk clk vss {'{vdd}' if clock else 0}\n")
+    inverter, buffer = netlists.ports["vf_inv_1"], netlists.ports["vf_buf_4"]
+    leaf_load = LEAF_WIRE_FF * 1e-15 + (PINS - 1) * pin_farad
+    other_load = LEAF_WIRE_FF * 1e-15 + PINS * pin_farad
+    stop = T_STRIKE + condition.settle
+    vectors = []
+
+    # Breakpoints every FINE_STEP over the fast part of the strike hold the
+    # clamp to small steps, while the rest of the run takes MAX_STEP.
+    marks = [T_STRIKE + index * FINE_STEP for index in range(round(FINE_SPAN / FINE_STEP) + 1)]
+    lines.append(f"Vmark mark vss {_pwl([(0.0, 0.0), *((t, index % 2) for index, t in enumerate(marks))])}\n"
+                 "Rmark mark vss 1k\n")
+
+    for k, drain in enumerate(DRAINS):
+        lines.append(f"* copy {k}: {drain.name}\n"
+                     f"Vflt{k} flt{k} vss 0\n")
+        lines.append(instance(f"xinv{k}", "vf_inv_1", inverter,
+                              {"Y": f"root{k}", "A": f"flt{k}", "VDD": "vdd", "VSS": "vss"}))
+        lines.append(f"Croot{k} root{k} vss {ROOT_WIRE_FF}f\n")
+        lines.append(instance(f"xbuf{k}_0", "vf_buf_4", buffer,
+                              {"X": f"leaf{k}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}))
+        lines.append(f"Cleaf{k} leaf{k} vss {leaf_load:.6g}\n")
+        for index in range(1, BUFFERS):
+            lines.append(instance(f"xbuf{k}_{index}", "vf_buf_4", buffer,
+                                  {"X": f"other{k}_{index}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}))
+            lines.append(f"Cother{k}_{index} other{k}_{index} vss {other_load:.6g}\n")
+        lines.append(_flop(netlists, f"xff{k}", f"q{k}", "clk", f"leaf{k}"))
+        lines.append(_initial(condition, f"xff{k}", clock))
+
+        lines.append(f".nodeset v(root{k})={condition.vdd:g} v(xbuf{k}_0.n1)=0 v(leaf{k})={condition.vdd:g}\n")
+
+        node = drain.node.format(k=k)
+        pulse = f"strike_i(time - {T_STRIKE:g}, strike_qmax)"
+        if drain.kind == "n":
+            lines.append(f"Bstrike{k} {node} vss I = {pulse} * strike_clamp(v(vss) - v({node}))\n")
+        else:
+            lines.append(f"Bstrike{k} vdd {node} I = {pulse} * strike_clamp(v({node}) - v(vdd))\n")
+        vectors += [f"v(leaf{k})", f"v({node})", f"v(q{k})", *(f"v(xff{k}.{n})" for n in STORAGE)]
+
+    lines.append(_control(stop, "strike.txt", vectors))
+    return "".join(lines), vectors
+
+
+def pulse_points(vdd, start, width, edge=EDGE) -> list:
+    """SET_B falling through VDD/2 at start and rising through it at start + width."""
+    if width >= edge:
+        shape = [(start - edge / 2, vdd), (start + edge / 2, 0.0),
+                 (start + width - edge / 2, 0.0), (start + width + edge / 2, vdd)]
+    else:
+        bottom = vdd / 2 - vdd * width / (2 * edge)
+        shape = [(start - edge / 2, vdd), (start + width / 2, bottom), (start + width + edge / 2, vdd)]
+    return [(0.0, vdd), *shape]
+
+
+def _pwl(points) -> str:
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def pulse_deck(condition, netlists, width, wave) -> tuple:
+    """SET_B pulse of the given width straight at the pin, CLK low."""
+    lines = [_preamble(condition, netlists, f"setb_strike: {CELL} SET_B pulse of "
+                                            f"{width * 1e9:.4f} ns, {condition.label}")]
+    lines.append("Vclk clk vss 0\n")
+    lines.append(f"Vsetb setb vss {_pwl(pulse_points(condition.vdd, T_STRIKE, width))}\n")
+    lines.append(_flop(netlists, "xff0", "q0", "clk", "setb"))
+    lines.append(_initial(condition, "xff0", 0))
+    vectors = ["v(setb)", "v(xff0.s2)", "v(q0)", *(f"v(xff0.{n})" for n in STORAGE)]
+    stop = T_STRIKE + width + EDGE + condition.settle
+    lines.append(_control(stop, wave, vectors))
+    return "".join(lines), vectors
+
+
+def pin_deck(condition, netlists) -> tuple:
+    lines = [_preamble(condition, netlists, f"setb_strike: {CELL} SET_B pin charge, {condition.label}")]
+    lines.append("Vclk clk vss 0\n")
+    lines.append(f"Vsetb setb vss {_pwl(pulse_points(condition.vdd, T_STRIKE, PIN_HOLD))}\n")
+    lines.append(_flop(netlists, "xff0", "q0", "clk", "setb"))
+    lines.append(_initial(condition, "xff0", 0))
+    vectors = ["v(setb)", "i(vsetb)"]
+    stop = T_STRIKE + PIN_HOLD + EDGE / 2 + PIN_SETTLE
+    lines.append(_control(stop, "pin.txt", vectors))
+    return "".join(lines), vectors
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def low_width(time, values, level) -> float:
+    """Widest interval below level, 0 if there is none.
+
+    A waveform that starts or ends below the level has no width that can be
+    trusted, so it fails rather than report the window.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise BenchError("waveform has no samples or unequal columns")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
+        raise BenchError("waveform holds a non-finite value or a time that does not rise")
+    below = values < level
+    if below[0]:
+        raise BenchError(f"waveform starts below {level:.4g} V")
+    if below[-1]:
+        raise BenchError(f"waveform is still below {level:.4g} V at the end of the run")
+
+    def crossing(index):
+        t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+    falls = np.nonzero(~below[:-1] & below[1:])[0]
+    rises = np.nonzero(below[:-1] & ~below[1:])[0]
+    widths = [crossing(rise) - crossing(fall) for fall, rise in zip(falls, rises)]
+    return float(max(widths, default=0.0))
+
+
+def rising_crossing(time, values, level, after) -> float:
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    for index in np.nonzero((time[1:] > after) & (values[:-1] < level) & (values[1:] >= level))[0]:
+        t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+        return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    raise BenchError(f"no rise through {level:.4g} V after {after * 1e9:.4g} ns")
+
+
+def falling_crossing(time, values, level, after=0.0) -> float:
+    return rising_crossing(time, -np.asarray(values, float), -level, after)
+
+
+def wrong_nodes(final: dict, vdd, clock) -> list:
+    """Nodes on the wrong side of VDD/2 against the stored state."""
+    levels = stored_levels(vdd, clock)
+    return [node for node in ("q", *STORAGE) if (final[node] > vdd / 2) != (levels[node] > vdd / 2)]
+
+
+def bisect(sets, low, high, steps) -> float:
+    """Longest value that does not set, to (high - low) / 2**steps."""
+    if not sets(high):
+        raise BenchError(f"a SET_B pulse of {high * 1e9:.4g} ns does not set the cell")
+    if sets(low):
+        raise BenchError(f"a SET_B pulse of {low * 1e9:.4g} ns already sets the cell")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if sets(middle):
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class StrikeResult:
+    drain:   Drain
+    clock:   int
+    glitch:  float
+    upset:   list
+    lowest:  float
+    highest: float
+
+
+def _simulate(folder, deck_name, deck_text, vectors, wave):
+    deck = Path(folder) / deck_name
+    ngspice.run(folder, deck_name, deck_text)
+    return ngspice.read_columns(Path(folder) / wave, deck, vectors)
+
+
+def pin_capacitance(condition, netlists) -> float:
+    """Charge into the SET_B pin over its swing, averaged over both edges."""
+    deck, vectors = pin_deck(condition, netlists)
+    wave = _simulate(condition.folder / "pin", "pin.sp", deck, vectors, "pin.txt")
+    current = -wave["i(vsetb)"]
+    rise_start = T_STRIKE + PIN_HOLD - EDGE / 2
+
+    def charge(start, stop):
+        inside = (wave["time"] >= start) & (wave["time"] <= stop)
+        return float(np.trapezoid(current[inside], wave["time"][inside]))
+
+    fall = -charge(0.0, rise_start)
+    rise = charge(rise_start, wave["time"][-1])
+    if fall <= 0 or rise <= 0:
+        raise BenchError(f"SET_B pin charge of {fall:.4g} C falling and {rise:.4g} C rising "
+                         f"is not a capacitance ({condition.folder / 'pin'})")
+    return (fall + rise) / (2 * condition.vdd)
+
+
+def strike_state(condition, netlists, clock, pin_farad) -> list:
+    folder = condition.folder / f"strike_clk{clock}"
+    deck, vectors = strike_deck(condition, netlists, clock, pin_farad)
+    wave = _simulate(folder, "strike.sp", deck, vectors, "strike.txt")
+    results = []
+    for k, drain in enumerate(DRAINS):
+        node = drain.node.format(k=k)
+        final = {"q": wave[f"v(q{k})"][-1], **{n: wave[f"v(xff{k}.{n})"][-1] for n in STORAGE}}
+        try:
+            glitch = low_width(wave["time"], wave[f"v(leaf{k})"], condition.vdd / 2)
+        except BenchError as error:
+            raise BenchError(f"SET_B after a strike on {drain.name} with CLK = {clock}: "
+                             f"{error} ({folder})") from None
+        struck = wave[f"v({node})"]
+        results.append(StrikeResult(drain, clock, glitch, wrong_nodes(final, condition.vdd, clock),
+                                    float(struck.min()), float(struck.max())))
+    return results
+
+
+def pulse_sets(condition, netlists, width, runs) -> tuple:
+    """Whether a SET_B pulse sets the cell, with its waveform."""
+    name = f"pulse{len(runs):02d}"
+    deck, vectors = pulse_deck(condition, netlists, width, f"{name}.txt")
+    wave = _simulate(condition.folder / "pulse", f"{name}.sp", deck, vectors, f"{name}.txt")
+    final = {"q": wave["v(q0)"][-1], **{n: wave[f"v(xff0.{n})"][-1] for n in STORAGE}}
+    sets = bool(wrong_nodes(final, condition.vdd, 0))
+    runs.append((width, sets))
+    return sets, wave
+
+
+def rejection(condition, netlists) -> tuple:
+    """Rejection width by bisection, and the S2 delay of a held SET_B."""
+    runs, delays = [], []
+
+    def sets(width):
+        outcome, wave = pulse_sets(condition, netlists, width, runs)
+        if width == REJECTION_MAX:
+            level = condition.vdd / 2
+            fall = falling_crossing(wave["time"], wave["v(setb)"], level)
+            delays.append(rising_crossing(wave["time"], wave["v(xff0.s2)"], level, fall) - fall)
+        return outcome
+
+    width = bisect(sets, 0.0, REJECTION_MAX, BISECTIONS)
+    return width, delays[0], runs
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def summary(strikes) -> tuple:
+    """Strikes that upset the cell, and the widest SET_B glitch."""
+    if not strikes:
+        raise BenchError("no strike was simulated")
+    return sum(1 for result in strikes if result.upset), max(result.glitch for result in strikes)
+
+
+def table(condition, netlists, strikes, pin_farad, rejection_width, s2_delay) -> str:
+    lines = [f"# setb_strike.txt  written by {GENERATOR}",
+             f"# {CELL} from {netlists.flop}, {condition.label}, VDD {condition.vdd:g} V",
+             f"# tree: {BUFFERS} vf_buf_4 on the vf_inv_1 output with {ROOT_WIRE_FF} fF, "
+             f"{PINS} SET_B pins and {LEAF_WIRE_FF} fF on each vf_buf_4",
+             f"# SET_B pin {pin_farad * 1e15:.2f} fF, rejection {rejection_width * 1e9:.3f} ns, "
+             f"S2 delay {s2_delay * 1e9:.3f} ns",
+             "",
+             f"{'drain':<18}{'CLK':>4}{'glitch ns':>11}{'lowest V':>10}{'highest V':>11}  upset"]
+    for result in strikes:
+        upset = " ".join(result.upset) if result.upset else "no"
+        lines.append(f"{result.drain.name:<18}{result.clock:>4}{result.glitch * 1e9:>11.3f}"
+                     f"{result.lowest:>10.3f}{result.highest:>11.3f}  {upset}")
+    return "\n".join(lines) + "\n"
+
+
+def main(environ, jobs, extracted=EXTRACTED) -> int:
+    started = time.monotonic()
+    try:
+        condition = read_condition(environ)
+        netlists = Netlists.find(condition, extracted)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    condition.folder.mkdir(parents=True, exist_ok=True)
+
+    # The bisection runs in one worker while the pin charge and then the
+    # strikes, which need it, take the others.
+    futures = []
+    try:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            try:
+                pin_future = pool.submit(pin_capacitance, condition, netlists)
+                chain = pool.submit(rejection, condition, netlists)
+                futures += [pin_future, chain]
+                pin_farad = pin_future.result()
+                states = [pool.submit(strike_state, condition, netlists, clock, pin_farad) for clock in (0, 1)]
+                futures += states
+                strikes = [result for state in states for result in state.result()]
+                rejection_width, s2_delay, runs = chain.result()
+            finally:
+                for future in futures:
+                    future.cancel()
+    except (BenchError, SimulationError) as error:
+        print(f"error: {condition.label}: {error}", file=sys.stderr)
+        return 1
+
+    (condition.folder / "setb_strike.txt").write_text(
+        table(condition, netlists, strikes, pin_farad, rejection_width, s2_delay), encoding="utf-8")
+
+    upsets, glitch = summary(strikes)
+    print(f"upsets = {upsets}")
+    print(f"glitch_ns = {glitch * 1e9:.4f}")
+    print(f"rejection_ns = {rejection_width * 1e9:.4f}")
+    print(f"margin_ns = {(rejection_width - glitch) * 1e9:.4f}")
+    print(f"s2_delay_ns = {s2_delay * 1e9:.4f}")
+    print(f"setb_pin_ff = {pin_farad * 1e15:.3f}")
+    print(f"setb_strike: {len(strikes)} strikes, {2 + len(runs)} runs on {jobs} workers "
+          f"in {time.monotonic() - started:.1f} s", file=sys.stderr)
+    return 0

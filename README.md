@@ -30,7 +30,7 @@ The table below lists the cells of release 0.1 and 0.2. A cell whose files are m
 | vf_tie        | HI = 1, LO = 0                 | 1.92 x 7.14   | drawn and characterised     |
 | vf_tap        | NWell and substrate ties       | 1.44 x 7.14   | drawn and characterised     |
 | vf_fill_1     | filler, one site               | 0.48 x 7.14   | drawn and characterised     |
-| vf_dicedfs_1  | DICE flip-flop, split set      |               | not built                   |
+| vf_dicedfs_1  | DICE flip-flop, split set      |               | schematic and testbenches   |
 | vf_dicedfs1_1 | DICE flip-flop, one set line   |               | not built                   |
 | vf_maj3_1     | majority of three              |               | not built                   |
 | vf_setflt_1   | Schmitt-trigger set filter     |               | not built                   |
@@ -63,3 +63,19 @@ The stick format and the template are described in `doc/template.rst`. All build
 | doc/characterisation.rst | how the Liberty figures are measured             |
 | doc/kit_comparison.rst   | vf_inv_1 and vf_buf_4 against the kit's cells    |
 | doc/sizing.rst           | sizes of vf_inv_1 and vf_buf_4, and why          |
+| doc/dicedfs.rst          | circuit of vf_dicedfs_1 and its set filter       |
+| doc/dicedfs_results.rst  | testbench results of vf_dicedfs_1 (generated)    |
+| doc/recovery.rst         | DICE recovery and disturbance tables (generated) |
+
+## 6. Benches and studies
+
+`signoff run` runs the specification's own benches. The set-input strike bench `python -m vaultflop.strike setb` strikes the set tree of vf_csr16 in front of one vf_dicedfs_1 at the six strike conditions. Until vf_dicedfs_1 is drawn it runs on the schematic.
+
+Two more sets of runs are made while designing and are not part of CI:
+
+| command                                              | writes                  |
+|------------------------------------------------------|-------------------------|
+| `.venv/bin/python -m vaultflop.strike.benchtable`    | doc/dicedfs_results.rst |
+| `.venv/bin/python -m vaultflop.strike.recovery`      | doc/recovery.rst        |
+
+The first runs the testbenches of `benches/` through `signoff sim signoff/benches.toml` at the three corners, in about 15 minutes on 3 cores. The second measures the recovery tables at six conditions. Both documents carry the checksum of the netlist they were made on, and a test fails when the committed schematic no longer matches the recovery tables.
