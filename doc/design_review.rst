@@ -347,3 +347,58 @@ it.
        document gives it).
      - The block's Icarus test, which keeps that interval.
        pending: brief:block:icarus
+
+
+4. Review of the set circuit
+============================
+
+The set circuit of vf_dicedfs_1 changed the plan in two places: the set
+pulls X2 and X4 through NMOS devices, and the set lines also drive the
+master's data copy, so that a transparent master is set through its own
+writers. One reviewer who had no part in the design was given the brief and
+the changed sections, and probed them with a DICE flip-flop of their own
+sizes. The two faults below were then reproduced on the project's schematic
+at tt and 27 C with the cases of the testbench ``benches/dicedfs_edge.sp``.
+Before the fix 19 of its 40 copies ended with Q = 1, and after it none did.
+The circuit was fixed as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - E1
+     - The cell holds 0 with CLK high, and a SET_B tree glitch asserts S1,
+       which then reached X4 of both latches. CLK falls while the glitch
+       lasts. Slave X3 follows master X4 while the slave is transparent, so
+       the slave closes with X3 high and X4 low, a pair that does not
+       recover, and Q becomes 1. On the project's schematic this happened
+       for falling edges 0.2 to 1.2 ns into a 1.3 ns glitch, and the same
+       for a pulse on S2 from a strike inside the filter. One tree strike
+       would set every bit that holds 0 on the branch.
+     - high
+     - The slave's set devices are crossed: S1 pulls master X4 and slave
+       X2, S2 pulls master X2 and slave X4, and Q is driven from slave X4.
+       A glitch on one line then closes the slave with (X3 high, X2 low) or
+       (X1 high, X4 low), which recover.
+     - The testbench dicedfs_edge at the three corners of the
+       specification, with glitches of 1.3 ns on S1 and S2 across falling
+       and rising edges of CLK in steps of 0.2 ns, and the results table of
+       the flip-flop's document.
+   * - E2
+     - The data copy was NOR(D, S2). The cell holds 0 with D = 0 and CLK
+       low, a strike inside the filter pulses S2, and CLK rises while it
+       lasts. The set state is written into the transparent master and
+       captured, and the bit is set. On the project's schematic this
+       happened for rising edges 0.4 to 1.6 ns into a 1.3 ns pulse on S2.
+     - medium
+     - The data copy is db = !(D | S1 S2), so that S1 alone or S2 alone
+       leaves it to D. A real set still drives it, and the set with CLK low
+       draws leakage only.
+     - The testbench dicedfs_edge, as for E1, and the set testbench
+       dicedfs_set, which measures the supply current held in set with
+       CLK low.

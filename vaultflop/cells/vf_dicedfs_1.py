@@ -14,7 +14,8 @@ WRITE_P        = 2.5
 SET_N          = 1.5      # set pull-down on X2 and X4
 CLOCK_N        = 0.6      # clock copies
 CLOCK_P        = 1.2
-DATA_N         = 1.0      # data NOR and its inverter
+DATA_N         = 1.0      # data gate and its inverter
+DATA_STACK_N   = 2.0
 DATA_P         = 3.0
 DATA_INV_P     = 2.0
 BUFFER_N       = 1.0      # S1 buffer and Q driver
@@ -109,17 +110,22 @@ for index, copy in enumerate(copies, start=1):
 # Master write, open while CLK is low
 # ----------------------------------------------------------------------------
 
-# The data copies carry the set value while S2 is asserted, so that a
-# transparent master is written to the set state instead of fighting the set
-# pull-downs with static current.
+# The data copies carry the set value while S1 and S2 are both asserted, so
+# that a transparent master is written to the set state instead of fighting
+# the set pull-downs with static current. Either line alone leaves db to D,
+# so that a glitch on one of them across a rising edge of CLK is not loaded.
 
-D, s2  = cell["D"], net("s2")
-db, dp = net("db"), net("dp")
-db_mid = net("db_p")
-device("MP_db_A", pmos(DATA_P, db_mid, D, VDD, VDD))
-device("MP_db_B", pmos(DATA_P, db, s2, db_mid, VDD))
-device("MN_db_A", nmos(DATA_N, db, D, VSS, VSS))
-device("MN_db_B", nmos(DATA_N, db, s2, VSS, VSS))
+D, s1, s2  = cell["D"], net("s1"), net("s2")
+db, dp     = net("db"), net("dp")
+db_p, db_n = net("db_p"), net("db_n")
+
+# db = !(D | s1 & s2)
+device("MP_db_D",  pmos(DATA_P, db_p, D, VDD, VDD))
+device("MP_db_S1", pmos(DATA_P, db, s1, db_p, VDD))
+device("MP_db_S2", pmos(DATA_P, db, s2, db_p, VDD))
+device("MN_db_D",  nmos(DATA_N, db, D, VSS, VSS))
+device("MN_db_S1", nmos(DATA_STACK_N, db, s1, db_n, VSS))
+device("MN_db_S2", nmos(DATA_STACK_N, db_n, s2, VSS, VSS))
 inverter("dp", dp, db, DATA_N, DATA_INV_P)
 
 for index, node in enumerate(master, start=1):
@@ -137,16 +143,19 @@ for index, node in enumerate(slave, start=1):
 # ----------------------------------------------------------------------------
 # Set, split into S1 and S2
 # ----------------------------------------------------------------------------
-# S1 pulls X4 of both latches low and S2 pulls X2. Either alone leaves a
-# recovering pair, both together force Q = 1.
+# S1 pulls master X4 and slave X2 low, and S2 pulls master X2 and slave X4.
+# Either alone leaves a recovering pair, both together force Q = 1. The slave
+# pair is crossed because slave X3 follows master X4 while CLK is high: with
+# S1 on both X4 nodes, a CLK falling edge inside a glitch would close the
+# slave on X3 high and X4 low, which does not recover.
 
 SET_B = cell["SET_B"]
-s1 = net("s1")
 inverter("s1", s1, SET_B, BUFFER_N, BUFFER_P)
 
-for latch, nodes in (("mx", master), ("sx", slave)):
-    device(f"MN_{latch}4_S1", nmos(SET_N, nodes[3], s1, VSS, VSS))
-    device(f"MN_{latch}2_S2", nmos(SET_N, nodes[1], s2, VSS, VSS))
+device("MN_mx4_S1", nmos(SET_N, master[3], s1, VSS, VSS))
+device("MN_sx2_S1", nmos(SET_N, slave[1],  s1, VSS, VSS))
+device("MN_mx2_S2", nmos(SET_N, master[1], s2, VSS, VSS))
+device("MN_sx4_S2", nmos(SET_N, slave[3],  s2, VSS, VSS))
 
 # ----------------------------------------------------------------------------
 # Set filter
@@ -182,9 +191,9 @@ device("MN_s2_A", nmos(NOR_N, s2, SET_B, VSS, VSS))
 device("MN_s2_B", nmos(NOR_N, s2, late, VSS, VSS))
 
 # ----------------------------------------------------------------------------
-# Output, from X2 of the slave's half 2
+# Output, from slave X4, on the S2 side
 # ----------------------------------------------------------------------------
 
-inverter("q", cell["Q"], slave[1], BUFFER_N, BUFFER_P)
+inverter("q", cell["Q"], slave[3], BUFFER_N, BUFFER_P)
 
 vf_dicedfs_1 = module(vf_dicedfs_1)

@@ -16,6 +16,7 @@ import numpy as np
 from vaultflop.characterize import ngspice
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.netlist.spice import NetlistError, statements
+from vaultflop.strike.environment import BenchError, file, positive, variable
 
 ROOT    = Path(__file__).resolve().parents[2]
 STRIKE  = ROOT / "benches" / "strike.inc"
@@ -31,10 +32,6 @@ FINE_STEP = 2e-12        # a fifth of the strike's rise
 FINE_SPAN = 200e-12
 BAND      = 0.1          # of vdd, about each rail
 COPIES    = 4            # strikes in one transient
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -93,38 +90,13 @@ class Result:
 # Condition from the environment
 # ----------------------------------------------------------------------------
 
-def _variable(environ, name) -> str:
-    value = environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def _number(environ, name) -> float:
-    text = _variable(environ, name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {text!r}") from None
-    if not np.isfinite(value) or value <= 0:
-        raise BenchError(f"{name} is not a positive number: {text!r}")
-    return value
-
-
-def _file(environ, name) -> Path:
-    path = Path(_variable(environ, name))
-    if not path.is_file():
-        raise BenchError(f"{name} names no file: {path}")
-    return path.resolve()
-
-
 def read_condition(environ) -> Condition:
     return Condition(
-        vdd=_number(environ, "SIGNOFF_VDD"),
-        settle=_number(environ, "SIGNOFF_STRIKE_SETTLE_NS") * 1e-9,
-        header=_file(environ, "SIGNOFF_HEADER"),
-        netlist=_file(environ, "SIGNOFF_NETLIST"),
-        folder=Path(_variable(environ, "SIGNOFF_DIR")).resolve(),
+        vdd=positive(environ, "SIGNOFF_VDD"),
+        settle=positive(environ, "SIGNOFF_STRIKE_SETTLE_NS") * 1e-9,
+        header=file(environ, "SIGNOFF_HEADER"),
+        netlist=file(environ, "SIGNOFF_NETLIST"),
+        folder=Path(variable(environ, "SIGNOFF_DIR")).resolve(),
     )
 
 

@@ -26,6 +26,7 @@ import numpy as np
 from vaultflop.characterize import ngspice
 from vaultflop.characterize.corners import PROCESSES
 from vaultflop.characterize.ngspice import SimulationError
+from vaultflop.strike.environment import BenchError, file, number, variable
 
 ROOT      = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -72,10 +73,6 @@ HEADER_PARAMS = ("vdd", "strike_let", "strike_depth_um", "strike_tr_ps", "strike
                  "strike_qmax_factor", "strike_settle_ns")
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 @dataclass(frozen=True)
 class Condition:
     corner:  str
@@ -111,31 +108,6 @@ DRAINS = (
 # Condition from the environment
 # ----------------------------------------------------------------------------
 
-def _variable(environ, name) -> str:
-    value = environ.get(name, "").strip()
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def _number(environ, name) -> float:
-    text = _variable(environ, name)
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {text!r}") from None
-    if not np.isfinite(value):
-        raise BenchError(f"{name} is not a finite number: {text!r}")
-    return value
-
-
-def _file(environ, name) -> Path:
-    path = Path(_variable(environ, name))
-    if not path.is_file():
-        raise BenchError(f"{name} names no file: {path}")
-    return path.resolve()
-
-
 def header_values(path: Path) -> dict:
     """Numeric .param and .temp values of a sign-off header."""
     values = {}
@@ -156,17 +128,17 @@ def header_values(path: Path) -> dict:
 
 
 def read_condition(environ) -> Condition:
-    corner = _variable(environ, "SIGNOFF_CORNER")
-    process = _variable(environ, "SIGNOFF_PROCESS")
+    corner = variable(environ, "SIGNOFF_CORNER")
+    process = variable(environ, "SIGNOFF_PROCESS")
     if process not in PROCESSES:
         raise BenchError(f"SIGNOFF_PROCESS {process!r} is not one of {', '.join(PROCESSES)}")
-    vdd = _number(environ, "SIGNOFF_VDD")
+    vdd = number(environ, "SIGNOFF_VDD")
     if vdd <= 0:
         raise BenchError(f"SIGNOFF_VDD {vdd:g} is not a supply")
-    temp = _number(environ, "SIGNOFF_TEMP")
-    folder = Path(_variable(environ, "SIGNOFF_DIR")).resolve()
-    header = _file(environ, "SIGNOFF_HEADER")
-    netlist = _file(environ, "SIGNOFF_NETLIST")
+    temp = number(environ, "SIGNOFF_TEMP")
+    folder = Path(variable(environ, "SIGNOFF_DIR")).resolve()
+    header = file(environ, "SIGNOFF_HEADER")
+    netlist = file(environ, "SIGNOFF_NETLIST")
 
     # The decks take vdd and the strike model from the header, and the
     # thresholds here come from the environment, so the two must agree.

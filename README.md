@@ -78,4 +78,4 @@ Two more sets of runs are made while designing and are not part of CI:
 | `.venv/bin/python -m vaultflop.strike.benchtable`    | doc/dicedfs_results.rst |
 | `.venv/bin/python -m vaultflop.strike.recovery`      | doc/recovery.rst        |
 
-The first runs the testbenches of `benches/` through `signoff sim signoff/benches.toml` at the three corners, in about 15 minutes on 3 cores. The second measures the recovery tables at six conditions. Both documents carry the checksum of the netlist they were made on, and a test fails when the committed schematic no longer matches the recovery tables.
+The first runs the testbenches of `benches/` through `signoff sim signoff/benches.toml` at the three corners, in about 20 minutes with the corners side by side. The second measures the recovery tables at six conditions. Both documents carry the checksum of the netlist they were made on, and a test fails when the committed schematic no longer matches the recovery tables.
