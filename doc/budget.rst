@@ -9,11 +9,12 @@ vaultflop CI budget
 CI must finish within 60 minutes on a machine of two cores, and the target is
 50 minutes. ``.ci/run`` prints the wall time of each stage and the number of
 cores it saw. Every figure below comes from one run of ``.ci/run`` on a fresh
-clone of main at commit 40d6710, with an empty HOME, on this project's machine
+clone of main at commit b4ea85b, with an empty HOME, on this project's machine
 restricted to two cores (``taskset -c 0,1``), on 2026-12-20. Its three stages
-took 541 s together, against 287 s at commit 9e59385 the day before. The rise
+took 404 s together, against 287 s at commit 9e59385 the day before. The rise
 comes from the setb_strike bench, which sign-off now runs at six conditions on
-the schematic of vf_dicedfs_1, and from the tests of the strike benches.
+the schematic of vf_dicedfs_1, and from the tests of the strike benches. The
+same run at commit 40d6710, on a busier machine, took 541 s.
 
 1. Measured stages
 ==================
@@ -24,12 +25,12 @@ architecture. Stages whose parts are not built yet keep their estimate.
 ========================================================  ==========  ==========  ==============================
 Stage                                                     Estimate    Measured    Contents of the run
 ========================================================  ==========  ==========  ==============================
-venvs, cells, extract                                     5 min       119 s       venvs 105 s, cells and extract
+venvs, cells, extract                                     5 min       98 s        venvs 88 s, cells and extract
 characterisation, 2 flip-flops at 3 corners               17 min                  not built
-characterisation, 7 smaller cells                         5 min       66 s        5 cells, 172 runs
+characterisation, 7 smaller cells                         5 min       60 s        5 cells, 172 runs
 block (ORFS) and OpenSTA                                  3 min                   not built
-pytest and Icarus                                         2 min       47 s        pytest only
-signoff drawn, logic, liberty, arcs                       10 min      305 s       every check of 5 cells, and
+pytest and Icarus                                         2 min       34 s        pytest only
+signoff drawn, logic, liberty, arcs                       10 min      210 s       every check of 5 cells, and
                                                                                   setb_strike at 6 conditions
 strike_single, 6 conditions                               3 min                   not built
 strike_pairs, 6 conditions                                6 min                   not built
@@ -37,7 +38,7 @@ setb_strike and setflt strikes, 6 conditions              1 min       (above)   
 strike_baseline and spacing                               1 min                   not built
 strike_cases, 6 conditions                                2 min                   not built
 faults                                                    5 min                   not built
-total                                                     60 min      541 s
+total                                                     60 min      404 s
 ========================================================  ==========  ==========  ==============================
 
 The recovery tables of vf_dicedfs_1 and the results table of its testbenches
@@ -61,12 +62,12 @@ grid point again with a doubled window.
 ================  ======  ================
 Corner            Runs    ngspice time
 ================  ======  ================
-tt_3p30V_27C      57      38.6 s
-ss_3p00V_125C     58      50.8 s
-ff_3p60V_m40C     57      35.9 s
+tt_3p30V_27C      57      34.9 s
+ss_3p00V_125C     58      44.5 s
+ff_3p60V_m40C     57      33.4 s
 ================  ======  ================
 
-The 172 runs took 66 s of wall time on two cores, about 0.7 s of one core
+The 172 runs took 60 s of wall time on two cores, about 0.65 s of one core
 each, against the 1.5 s for a delay run that the architecture assumed. They
 come from cells of two to twelve transistors, and a flip-flop will take longer
 for each point.
