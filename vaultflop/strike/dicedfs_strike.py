@@ -17,6 +17,7 @@ from vaultflop.characterize import ngspice
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.netlist.spice import NetlistError, statements
 from vaultflop.strike.environment import BenchError, file, positive, variable
+from vaultflop.strike.states import stored_levels
 
 ROOT    = Path(__file__).resolve().parents[2]
 STRIKE  = ROOT / "benches" / "strike.inc"
@@ -57,13 +58,7 @@ class State:
         return 1 - self.q
 
     def levels(self) -> dict:
-        # The master follows D = !Q while CLK is low.
-        master = self.q if self.clk else self.d
-        levels = {"q": self.q}
-        for latch, value in (("mx", master), ("sx", self.q)):
-            for index in range(1, 5):
-                levels[f"{latch}{index}"] = value if index % 2 else 1 - value
-        return levels
+        return stored_levels(self.q, self.clk)
 
 
 STATES = tuple(State(q, clk) for q in (0, 1) for clk in (0, 1))

@@ -21,6 +21,7 @@ import numpy as np
 from vaultflop.characterize import ngspice
 from vaultflop.characterize.corners import Corner, CornerError, read_corners
 from vaultflop.netlist.spice import NetlistError, canonical, statements
+from vaultflop.strike.states import stored_levels
 
 GENERATOR = "vaultflop.strike.recovery"
 CELL      = "vf_dicedfs_1"
@@ -141,13 +142,8 @@ def flop_design() -> Design:
     states = []
     for q in (0, 1):
         for clock in (0, 1):
-            # the transparent master holds D = !Q
-            master = q if clock else 1 - q
-            levels = {}
-            for latch, value in (("mx", master), ("sx", q)):
-                for index in range(1, 5):
-                    levels[f"{latch}{index}"] = value if index % 2 else 1 - value
-            levels["Q"] = q
+            levels = stored_levels(q, clock)
+            levels["Q"] = levels.pop("q")
             inputs = {"D": 1 - q, "CLK": clock, "SET_B": 1}
             states.append(State(f"Q={q} CLK={clock}", inputs, levels))
     return Design(STORAGE, tuple(states))

@@ -27,6 +27,7 @@ from vaultflop.characterize import ngspice
 from vaultflop.characterize.corners import PROCESSES
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike.environment import BenchError, file, number, variable
+from vaultflop.strike.states import stored_levels as logic_levels
 
 ROOT      = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -232,11 +233,8 @@ class Netlists:
 # ----------------------------------------------------------------------------
 
 def stored_levels(vdd, clock) -> dict:
-    """Storage nodes with Q = 0 and D = 1. The master follows D while CLK is low."""
-    master_x1 = vdd if clock == 0 else 0.0
-    levels = {"mx1": master_x1, "mx3": master_x1, "mx2": vdd - master_x1, "mx4": vdd - master_x1,
-              "sx1": 0.0, "sx3": 0.0, "sx2": vdd, "sx4": vdd, "q": 0.0}
-    return levels
+    """Storage nodes and Q with Q = 0 and D = 1."""
+    return {node: vdd * level for node, level in logic_levels(0, clock).items()}
 
 
 def _preamble(condition, netlists, title, strikes=False) -> str:
