@@ -47,20 +47,34 @@ sx1 to sx4 in the slave). Node Xi is pulled up by a PMOS gated by X(i-1) and
 pulled down by an NMOS gated by X(i+1). The stored state is X1 = X3 = Q and
 X2 = X4 = !Q in both latches.
 
-Every node is written by its own clocked inverter, with the data device on
-the rail and the clock device on the node. Master nodes X1 and X3 are written
-from the data copy db and X2 and X4 from its complement dp. Slave node Xi is
-written from master node X(i+1), which holds its complement, so no master
-node is loaded by more than one slave writer. Q is driven by an inverter from
-slave X4, a node on the S2 side.
+Every node is written by its own clocked writer, a stack of devices from
+each rail to the node with the data devices at the rail and the clock device
+at the node. Q is driven by an inverter from slave X4, a node on the S2 side.
 
-The data copy is db = !(D | S1 S2) and dp is its inverse, so while S1 and S2
-are both asserted the master writers drive the set state. A transparent
-master is then set through its own writers and no node is held against a
-writer. Either set line alone leaves db to D, so a glitch on one of them
-across a rising edge of CLK is not loaded. The master is transparent while
-CLK is low, so a glitch on db or dp is written into the master and then
-overwritten by D. It reaches no node while CLK is high.
+Each master node is written from a data copy of its own, so that a strike on
+one copy shortly before the rising edge of CLK writes one node when the
+master closes, and a single wrong node recovers. Master X2 and X4 take the D
+pin itself, which has no drain inside the cell, and master X1 and X3 take the
+inverters d1 and d3 of D. Before this arrangement one data copy wrote both
+X1 and X3, and an N+ strike of the LET charge on it 0.6 ns before the rising
+edge loaded Q = 1 with D = 0 (the known-bad cell of the recovery document,
+section 3).
+
+Each slave node is written by a clocked C-element. Slave Xi is pulled up
+through two series PMOS devices gated by master X(i+1) and X(i-1), and pulled
+down through two series NMOS devices gated by the same nodes. The two master
+nodes hold the same value, so a single wrong master node turns one device of
+each stack off and releases the writer instead of driving it. A strike on a
+master node shortly before the falling edge of CLK pulls its DICE neighbour
+part of the way for a few hundred picoseconds, and the slave then closes on
+its own state. With slave Xi written from master X(i+1) alone, a P+ strike on
+master X1 0.5 ns before the falling edge at ss and 125 C closed the slave
+with X3 high and X4 low, which does not recover. A writer with one PMOS and
+one NMOS data device gated by different master nodes would cost four devices
+less, but it releases only for one of its two gate assignments, and the
+C-element needs no such argument. The set-line glitches across the falling
+edge of CLK (section 6) and the edge tables of the recovery document cover
+both choices of writer.
 
 2.2 Clock copies
 ----------------
@@ -77,25 +91,30 @@ block states it as a usage limit.
 -------------
 
 The set pulls X2 and X4 of both latches low through NMOS devices. X1 and X3
-then rise through their own pull-ups with no contention, so the set needs no
-PMOS. The split follows the recovery tables. S1 reaches master X4 and slave
-X2, and S2 reaches master X2 and slave X4, so each alone is a single node of
-each latch, which recovers in both stored states. The nodes of S1 form half 1
-and those of S2 half 2.
+then rise through their own keepers, so the set needs no PMOS. The split
+follows the recovery tables. S1 reaches master X4 and slave X2, and S2
+reaches master X2 and slave X4, so each alone is a single node of each latch,
+which recovers in both stored states. The nodes of S1 form half 1 and those
+of S2 half 2.
 
-The slave pair is crossed because of the transparent slave. While CLK is
-high, slave X3 follows master X4. Were S1 on both X4 nodes, a falling edge of
-CLK inside an S1 glitch would close the slave with X3 high and X4 low, which
-does not recover. With the crossing, a glitch on one line closes the slave
-with (X3 high, X2 low) or (X1 high, X4 low), which both recover. Section 6
-gives the sweep of glitches across the clock edges.
+The slave pair is crossed so that Q, buffered from slave X4, stays clean
+while S1 alone is asserted by a glitch of the set tree.
 
 - S1 (net s1) is an inverter on SET_B and follows it at once.
 - S2 (net s2) is NOR(SET_B, late), where late is SET_B delayed on its
   falling edge only. S2 asserts once SET_B has been low for the filter delay
   and clears as soon as SET_B rises.
 
-Both lines also gate the data copy, as given in section 2.1.
+A transparent master would fight the set through its writers. Each set line
+therefore cuts the writer paths that oppose it, with one series device in
+the path. S1 cuts the pull-up of master X4 and, through SET_B, the pull-down
+of master X3. S2 cuts the pull-up of master X2, and the pull-down of master
+X1 opens while SET_B and late are both low, which is the condition that
+asserts S2 (two NMOS devices in parallel, gated by SET_B and late). A glitch
+on one line then moves only the node that it pulls down. The node whose
+pull-down it cuts holds its level, because both of its keepers are off while
+the master holds 0. In a real set the master is set through its keepers and
+no node is held against a writer.
 
 The delay line has two inverting stages. The first rises slowly through a
 stack of four 0.5 um PMOS devices into a PMOS load capacitor, and the second
@@ -104,9 +123,9 @@ capacitor. Each load device is of the type that is inverted while its node
 moves slowly. The opposite edges pass single strong devices, so the line
 resets fast after a release.
 
-While SET_B is held low with CLK low and D = 0, the cell draws leakage only
-(section 6). With CLK low and D = 0, master X4 is pulled low against its
-writer for one filter delay, between the assertion of S1 and that of S2.
+While SET_B is held low the cell draws leakage only (section 6). With CLK
+low and D = 0, the writer of master X1 holds X1 low against its keeper for
+one filter delay, between the assertion of S1 and that of S2.
 
 The table below gives the storage nodes that each internal control net can
 reach, as designed. The disturbance table of the recovery document gives the
@@ -115,16 +134,17 @@ nodes that each net forces in simulation.
 =============  ==============================  =============================
 Net            Reaches                         Direction it can force
 =============  ==============================  =============================
-s1             master X4, slave X2             low
-s2             master X2, slave X4             low
-s1 and s2      db, dp                          the set state into the master
-together                                       while CLK is low
-f1, late       s2 only                         as s2
+s1             master X4, slave X2             low, and cuts the writers of
+                                               master X4 (up) and X3 (down)
+s2             master X2, slave X4             low, and cuts the writer of
+                                               master X2 (up)
+late           the writer of master X1         cuts it (down) while SET_B is
+                                               low, and drives s2
+f1             s2 only                         as s2
 ckb1 .. ckb4   master Xk, slave Xk (k = 1..4)  either, D into master Xk while
                                                CLK is high, master into slave
                                                Xk while CLK is low
-db             master X1 and X3                either, only while CLK is low
-dp             master X2 and X4                either, only while CLK is low
+d1, d3         master X1, master X3            either, only while CLK is low
 =============  ==============================  =============================
 
 3. Devices
@@ -132,38 +152,57 @@ dp             master X2 and X4                either, only while CLK is low
 
 Every gate is 0.45 um long. The device widths are listed below.
 
-=======================  =====  =========  =========
-Group                    Count  NMOS (um)  PMOS (um)
-=======================  =====  =========  =========
-DICE pull-ups and downs  16     0.6        1.0
-Writers, each device     32     1.0        2.5
-Clock copies             8      0.6        1.2
-Data gate (db)           6      1.0, 2.0   3.0
-Data inverter (dp)       2      1.0        2.0
-S1 buffer                2      1.0        2.5
-Set pull-downs           4      1.5
-S2 NOR                   4      1.0        3.0
-Delay line, stacks       8      0.5        0.5
-Delay line, fast edges   2      1.0        2.0
-Delay line, loads        2      4.0        4.0
-Q driver                 2      1.0        2.5
-=======================  =====  =========  =========
+=============================  =====  =========  =========
+Group                          Count  NMOS (um)  PMOS (um)
+=============================  =====  =========  =========
+DICE pull-ups and downs        16     0.6        1.0
+Master writers, data, clock    16     1.0        2.5
+Master writers, set cuts       5      1.0        2.5
+Slave writers                  24     1.0        2.5
+Clock copies                   8      0.6        1.2
+Data copies (d1, d3)           4      1.0        2.0
+S1 buffer                      2      1.0        2.5
+Set pull-downs                 4      1.5
+S2 NOR                         4      1.0        3.0
+Delay line, stacks             8      0.5        0.5
+Delay line, fast edges         2      1.0        2.0
+Delay line, loads              2      4.0        4.0
+Q driver                       2      1.0        2.5
+=============================  =====  =========  =========
 
-The data gate's NMOS for D is 1.0 um, and its S1 and S2 NMOS devices, in
-series, are 2.0 um each. The cell holds 88 transistors with 58.05 um2 of gate
-area (W x L). The baseline vf_dicedfs1_1 differs only in its set, where one
-buffer drives all four pull-downs and a data NOR of the same sizes, and it
-has no filter. The table below gives what the split and the filter add over
-it. The area of the layout is reported with the layout.
+The cell holds 97 transistors with 63.00 um2 of gate area (W x L), against
+88 transistors and 58.05 um2 before the clock-edge repair. The repair's first
+trial, with four gated data copies and the same C-element writers, held 116
+transistors and 84.6 um2. The set cuts in the master writers replace the set
+term that the gated copies carried, and the D pin serves two writers.
 
-=======================================  =====  ===============
-Part                                     Count  Gate area (um2)
-=======================================  =====  ===============
-Split, second set buffer (S1 buffer)     2      1.575
-Split, data gate less a NOR              2      2.700
-Filter, S2 NOR less an inverter          2      2.025
-Filter, delay line                       12     6.750
-=======================================  =====  ===============
+The C-element puts three devices in series in each slave writer, where the
+clocked inverter had two, and CLK to Q grows with it. The table below gives the delays of the capture and set testbenches
+at tt, 3.3 V and 27 C, before the repair (sha256 131a5f61) and on this
+schematic (section 6).
+
+=====================  ======  =====
+Delay (ns)             Before  After
+=====================  ======  =====
+CLK to Q, Q rising     0.162   0.210
+CLK to Q, Q falling    0.193   0.239
+SET_B to Q, CLK low    2.563   2.588
+SET_B to Q, CLK high   2.610   2.661
+=====================  ======  =====
+
+The baseline vf_dicedfs1_1 differs only in its set, where one buffer drives
+all four pull-downs and every set cut, and it has no filter. The table below
+gives what the split and the filter add over it. The area of the layout is
+reported with the layout.
+
+===========================================  =====  ===============
+Part                                         Count  Gate area (um2)
+===========================================  =====  ===============
+Split, second set buffer                     2      1.575
+Filter, S2 NOR less an inverter              2      2.025
+Filter, delay line                           12     6.750
+Filter, late device in the writer of X1      1      0.450
+===========================================  =====  ===============
 
 4. Set tree of the block
 ========================
@@ -207,26 +246,26 @@ at the six strike conditions.
 Corner     Temp   Upsets  Glitch   Rejection  Margin  Filter  SET_B pin
            (C)            (ns)     (ns)       (ns)    (ns)    (fF)
 =========  =====  ======  =======  =========  ======  ======  ========
-tt, 3.3 V  -40    0       0.916    2.125      1.209   2.106   21.89
-tt, 3.3 V  27     0       0.986    2.438      1.451   2.429   21.71
-tt, 3.3 V  125    0       1.088    3.156      2.068   3.113   21.88
-ss, 3.0 V  -40    0       1.097    2.719      1.622   2.687   20.57
-ss, 3.0 V  27     0       1.174    3.125      1.951   3.094   20.43
-ss, 3.0 V  125    0       1.285    3.906      2.621   3.864   20.63
+tt, 3.3 V  -40    0       0.919    2.125      1.206   2.096   23.82
+tt, 3.3 V  27     0       0.990    2.438      1.448   2.417   23.64
+tt, 3.3 V  125    0       1.092    3.125      2.033   3.099   23.84
+ss, 3.0 V  -40    0       1.102    2.719      1.617   2.677   22.50
+ss, 3.0 V  27     0       1.180    3.125      1.945   3.082   22.35
+ss, 3.0 V  125    0       1.292    3.906      2.614   3.850   22.60
 =========  =====  ======  =======  =========  ======  ======  ========
 
 The widest glitch at every condition comes from the strike on the vf_inv_1
 output, and it is the same with CLK at either level. The filter delay grows
-from tt at -40 C to ss at 125 C by a factor of 1.83, against 1.40 for the
+from tt at -40 C to ss at 125 C by a factor of 1.84, against 1.41 for the
 glitch, so tt at -40 C has the least margin, 1.21 ns or 2.3 times the glitch.
 The filter was sized there. Its delay adds to the SET_B to Q delay, which is
 2.6 ns at tt and 27 C (section 6).
 
 After SET_B rises, the delay line resets through its fast edges, and a short
 SET_B pulse is filtered again once late is back above VDD/2. That takes
-0.30 ns at ss and 125 C (section 6). A tree glitch inside that window sets
+0.31 ns at ss and 125 C (section 6). A tree glitch inside that window sets
 the cell again. The first clock edge after a release must therefore come at
-least one filter delay later (3.86 ns at ss and 125 C), which covers the
+least one filter delay later (3.85 ns at ss and 125 C), which covers the
 window, and the register document states that interval.
 
 The same bench on the baseline vf_dicedfs1_1 is to be reported beside these
@@ -251,9 +290,15 @@ section 5. No single node fails to recover. The pairs that do not recover
 all lie in the opaque latch: (X1, X3) and (X2, X4) in both stored states,
 and two adjacent pairs in each state.
 
-No single internal net forces a subset that does not recover. The glitches
-of s1, s2, db and their filter and stack nodes force more than two nodes in
-some states (the master through its data copies while it is transparent, or
-a transparent slave that follows a forced master node), and the cell returned
-after each of them at all six conditions. The disturbance table gives every
-glitch.
+No single internal net forces a subset that does not recover, and no glitch
+of one net forces more than one node of a latch. The set lines force one node
+of each latch at most (s1 master X4 and slave X2, s2 master X2 and slave X4),
+and each data copy and writer stack node forces only the node it writes. The
+cell returned after every glitch at all six conditions. The disturbance table
+gives every glitch.
+
+The recovery document also lists the pairs of nets that are critical at a
+clock edge, because an edge inside their glitch closes a transparent latch on
+a subset that does not recover. Some of them are critical there only, such as
+the data copies d1 and d3 and the writer stack nodes of master X1 and X3. The
+layout spaces them with the other critical pairs.

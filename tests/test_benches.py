@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -68,7 +69,7 @@ def test_nets_of_the_flip_flop_schematic(tmp_path):
     netlist_main(["--fallback", "--out", str(tmp_path), "vf_dicedfs_1"])
     nets = dicedfs_strike.read_nets(tmp_path / "vf_dicedfs_1.spice")
     assert set(dicedfs_strike.STORAGE) <= set(nets)
-    assert {"s1", "s2", "ckb1", "ckb4", "db", "late", "f1"} <= set(nets)
+    assert {"s1", "s2", "ckb1", "ckb4", "d1", "d3", "late", "f1"} <= set(nets)
     assert not {"q", "d", "clk", "set_b", "vdd", "vss"} & set(nets)
 
 
@@ -262,6 +263,27 @@ def test_bad_output_fails(line, message):
         benchtable.parse_output(_output(lines), CAPTURE, CORNERS)
 
 
+EDGE = next(bench for bench in benchtable.BENCHES if bench.name == "dicedfs_edge")
+
+
+def test_edge_figures_are_the_ones_its_deck_prints():
+    printed = re.findall(r"^print (\w+)$", (ROOT / "benches" / "dicedfs_edge.sp").read_text(), re.M)
+    assert printed == [figure.name for figure in EDGE.figures] == ["edge_errors", "edge_errors_d1"]
+
+
+def test_edge_output_is_read():
+    lines = [f"dicedfs_edge {corner}: edge_errors=0, edge_errors_d1={index}"
+             for index, corner in enumerate(CORNERS)]
+    values = benchtable.parse_output(_output(lines), EDGE, CORNERS)
+    assert [values[corner]["edge_errors_d1"] for corner in CORNERS] == [0, 1, 2]
+
+
+def test_edge_output_without_the_d1_figure_fails():
+    lines = [f"dicedfs_edge {corner}: edge_errors=0" for corner in CORNERS]
+    with pytest.raises(TableError, match="no edge_errors_d1"):
+        benchtable.parse_output(_output(lines), EDGE, CORNERS)
+
+
 def test_two_lines_for_one_corner_fail():
     lines = [_capture_line(corner) for corner in CORNERS] + [_capture_line(TT)]
     with pytest.raises(TableError, match="two lines"):
@@ -339,6 +361,15 @@ def test_document_lists_each_figure_off_its_expected_value():
     flat = " ".join(text.split())
     assert "set_clk0_master_errors at ss_3p00V_125C, ff_3p60V_m40C." in flat
     assert "release_rise_early_q at tt_3p30V_27C." in flat
+
+
+@pytest.mark.parametrize("name, other", [("edge_errors", "edge_errors_d1"), ("edge_errors_d1", "edge_errors")])
+def test_document_lists_each_edge_figure_apart(name, other):
+    text = benchtable.document(_data({("dicedfs_edge", "ss_3p00V_125C", name): 2}), "COMMAND", PARAMS,
+                               read_corners(LIMITS))
+    flat = " ".join(text.split())
+    assert f"{name} at ss_3p00V_125C." in flat
+    assert f"{other} at" not in flat
 
 
 def test_document_lists_strikes_that_did_not_recover():

@@ -9,15 +9,15 @@ L = 0.45 * µ
 # Device widths in um
 KEEP_N         = 0.6      # DICE pull-down
 KEEP_P         = 1.0      # DICE pull-up
-WRITE_N        = 1.0      # clocked inverter, each of two in series
+WRITE_N        = 1.0      # clocked writers, each device of a stack
 WRITE_P        = 2.5
+BLOCK_N        = 1.0      # set block in the master writers
+BLOCK_P        = 2.5
 SET_N          = 1.5      # set pull-down on X2 and X4
 CLOCK_N        = 0.6      # clock copies
 CLOCK_P        = 1.2
-DATA_N         = 1.0      # data gate and its inverter
-DATA_STACK_N   = 2.0
-DATA_P         = 3.0
-DATA_INV_P     = 2.0
+DATA_N         = 1.0      # data copies of master X1 and X3
+DATA_P         = 2.0
 BUFFER_N       = 1.0      # S1 buffer and Q driver
 BUFFER_P       = 2.5
 NOR_N          = 1.0
@@ -67,14 +67,23 @@ def inverter(name, output, input, width_n, width_p):
     device(f"MP_{name}", pmos(width_p, output, input, VDD, VDD))
 
 
-def clocked_inverter(name, output, input, clock_n, clock_p):
-    # Data device on the rail and clock device on the output, so that a glitch
-    # on the clock copy sees the output node through one device only.
-    stack_n, stack_p = net(f"{name}_n"), net(f"{name}_p")
-    device(f"MN_{name}_D", nmos(WRITE_N, stack_n, input, VSS, VSS))
-    device(f"MN_{name}_C", nmos(WRITE_N, output, clock_n, stack_n, VSS))
-    device(f"MP_{name}_D", pmos(WRITE_P, stack_p, input, VDD, VDD))
-    device(f"MP_{name}_C", pmos(WRITE_P, output, clock_p, stack_p, VDD))
+def stack(name, side, output, gates, widths):
+    # Gates run from the rail to the output, and a tuple is devices in
+    # parallel. The clock device is last, so that a glitch on a clock copy
+    # sees the output node through one device only.
+    rail, make = (VSS, nmos) if side == "n" else (VDD, pmos)
+    points = [rail, *(net(f"{name}_{side}{index}") for index in range(1, len(gates))), output]
+    for index, gate in enumerate(gates, start=1):
+        group = gate if isinstance(gate, tuple) else (gate,)
+        for letter, single in zip("abc", group):
+            suffix = f"{index}{letter}" if len(group) > 1 else f"{index}"
+            device(f"M{side.upper()}_{name}_{suffix}",
+                   make(widths[index - 1], points[index], single, points[index - 1], rail))
+
+
+def writer(name, output, pull_down, pull_up, widths_n, widths_p):
+    stack(name, "n", output, pull_down, widths_n)
+    stack(name, "p", output, pull_up, widths_p)
 
 
 def dice(latch):
@@ -109,53 +118,60 @@ for index, copy in enumerate(copies, start=1):
 # ----------------------------------------------------------------------------
 # Master write, open while CLK is low
 # ----------------------------------------------------------------------------
+# Each master node has a data copy of its own, so that one struck copy writes
+# one node when the master closes. X2 and X4 take the D pin itself, which has
+# no drain in the cell, and X1 and X3 each take an inverter of it.
 
-# The data copies carry the set value while S1 and S2 are both asserted, so
-# that a transparent master is written to the set state instead of fighting
-# the set pull-downs with static current. Either line alone leaves db to D,
-# so that a glitch on one of them across a rising edge of CLK is not loaded.
+D, SET_B   = cell["D"], cell["SET_B"]
+s1, s2     = net("s1"), net("s2")
+late       = net("late")
+d1, d3     = net("d1"), net("d3")
+inverter("d1", d1, D, DATA_N, DATA_P)
+inverter("d3", d3, D, DATA_N, DATA_P)
 
-D, s1, s2  = cell["D"], net("s1"), net("s2")
-db, dp     = net("db"), net("dp")
-db_p, db_n = net("db_p"), net("db_n")
-
-# db = !(D | s1 & s2)
-device("MP_db_D",  pmos(DATA_P, db_p, D, VDD, VDD))
-device("MP_db_S1", pmos(DATA_P, db, s1, db_p, VDD))
-device("MP_db_S2", pmos(DATA_P, db, s2, db_p, VDD))
-device("MN_db_D",  nmos(DATA_N, db, D, VSS, VSS))
-device("MN_db_S1", nmos(DATA_STACK_N, db, s1, db_n, VSS))
-device("MN_db_S2", nmos(DATA_STACK_N, db_n, s2, VSS, VSS))
-inverter("dp", dp, db, DATA_N, DATA_INV_P)
-
-for index, node in enumerate(master, start=1):
-    source = db if index % 2 else dp
-    clocked_inverter(f"wm{index}", node, source, copies[index - 1], CLK)
+# The set cuts the writer paths that would fight it, so a transparent master
+# is set with no static current. S1 cuts the pull-up of X4 and the pull-down
+# of X3, and S2 those of X2 and X1. A glitch on one line then moves only the
+# node that it pulls down, because the node whose pull-down it cuts has both
+# keepers off. X1 is cut while SET_B and late are both low, which is the
+# condition that asserts S2.
+N3 = (WRITE_N, BLOCK_N, WRITE_N)
+P3 = (WRITE_P, BLOCK_P, WRITE_P)
+N2 = (WRITE_N, WRITE_N)
+P2 = (WRITE_P, WRITE_P)
+mx1, mx2, mx3, mx4 = master
+ck1, ck2, ck3, ck4 = copies
+writer("wm1", mx1, [d1, (SET_B, late), ck1], [d1, CLK], N3, P2)
+writer("wm2", mx2, [D, ck2],                [D, s2, CLK], N2, P3)
+writer("wm3", mx3, [d3, SET_B, ck3],         [d3, CLK], N3, P2)
+writer("wm4", mx4, [D, ck4],                [D, s1, CLK], N2, P3)
 
 # ----------------------------------------------------------------------------
 # Slave write, open while CLK is high
 # ----------------------------------------------------------------------------
-# Slave node i is written from master node i+1, which holds its complement.
+# Slave node i is written only while master nodes i-1 and i+1 agree, so a
+# single struck master node releases the writers it feeds instead of
+# driving them, and the slave closes on its own state.
 
-for index, node in enumerate(slave, start=1):
-    clocked_inverter(f"ws{index}", node, master[index % 4], CLK, copies[index - 1])
+for index, node in enumerate(slave):
+    before, after = master[index - 1], master[(index + 1) % 4]
+    writer(f"ws{index + 1}", node, [after, before, CLK], [after, before, copies[index]],
+           (WRITE_N,) * 3, (WRITE_P,) * 3)
 
 # ----------------------------------------------------------------------------
 # Set, split into S1 and S2
 # ----------------------------------------------------------------------------
 # S1 pulls master X4 and slave X2 low, and S2 pulls master X2 and slave X4.
 # Either alone leaves a recovering pair, both together force Q = 1. The slave
-# pair is crossed because slave X3 follows master X4 while CLK is high: with
-# S1 on both X4 nodes, a CLK falling edge inside a glitch would close the
-# slave on X3 high and X4 low, which does not recover.
+# pair is crossed so that Q, buffered from slave X4, stays clean while S1
+# alone is asserted by a glitch of the set tree.
 
-SET_B = cell["SET_B"]
 inverter("s1", s1, SET_B, BUFFER_N, BUFFER_P)
 
-device("MN_mx4_S1", nmos(SET_N, master[3], s1, VSS, VSS))
-device("MN_sx2_S1", nmos(SET_N, slave[1],  s1, VSS, VSS))
-device("MN_mx2_S2", nmos(SET_N, master[1], s2, VSS, VSS))
-device("MN_sx4_S2", nmos(SET_N, slave[3],  s2, VSS, VSS))
+device("MN_mx4_S1", nmos(SET_N, mx4,      s1, VSS, VSS))
+device("MN_sx2_S1", nmos(SET_N, slave[1], s1, VSS, VSS))
+device("MN_mx2_S2", nmos(SET_N, mx2,      s2, VSS, VSS))
+device("MN_sx4_S2", nmos(SET_N, slave[3], s2, VSS, VSS))
 
 # ----------------------------------------------------------------------------
 # Set filter
@@ -165,7 +181,7 @@ device("MN_sx4_S2", nmos(SET_N, slave[3],  s2, VSS, VSS))
 # load capacitor is the device type that is inverted while its node moves
 # slowly.
 
-f1, late = net("f1"), net("late")
+f1 = net("f1")
 
 # stage 1: slow rise through a weak PMOS stack
 chain = [net(f"f1_p{index}") for index in range(1, DELAY_STACK)]

@@ -87,11 +87,16 @@ BENCHES = (
            Figure("release_fall_late_q_next", "Q after the next rising edge, released after a falling edge", 0),
            Figure("release_node_errors", "nodes off their level at the checks", 0))),
     Bench("dicedfs_edge", "Set-line glitches across the edges of CLK",
-          "Forty copies load 0 by clocking and then see a glitch of 1.3 ns, longer than the widest glitch "
+          "Eighty copies load 0 by clocking and then see a glitch of 1.3 ns, longer than the widest glitch "
           "of the set tree, on S1 (from SET_B) or on S2 (forced high through a switch), with one falling or "
-          "rising edge of CLK at -0.2 ns to 1.6 ns from its start in steps of 0.2 ns. edge_errors counts Q "
-          "and the storage nodes that end on the wrong side of VDD/2 for a stored 0, over every copy.",
-          (Figure("edge_errors", "nodes off a stored 0 after a glitch across an edge", 0),)),
+          "rising edge of CLK at -0.2 ns to 1.6 ns from its start in steps of 0.2 ns. In forty copies D "
+          "stays 0, and edge_errors counts Q and the storage nodes that end on the wrong side of VDD/2 for "
+          "a stored 0. In the other forty D rises to 1 at 2 ns, after the load and before both the glitch "
+          "and the edge under test, and edge_errors_d1 counts the nodes that end on the wrong side of what "
+          "the edge leaves. After a falling edge that is 0 in the slave and Q and 1 in the master, and "
+          "after a rising edge it is 1 everywhere.",
+          (Figure("edge_errors", "nodes off a stored 0 after a glitch across an edge, D = 0", 0),
+           Figure("edge_errors_d1", "nodes off what the edge leaves after a glitch across it, D rising to 1", 0))),
     Bench("dicedfs_strike", "Strikes on internal nets",
           "Every net of the cell that is not a port is struck once in each of the four stored states "
           "(Q = 0 or 1, CLK = 0 or 1, D = !Q, SET_B high) for each direction that moves it away from its "
