@@ -204,6 +204,16 @@ def judge(strike: Strike, times, waves: dict, net_wave, vdd: float, end: float) 
 # Decks
 # ----------------------------------------------------------------------------
 
+def strike_source(name: str, node: str, drain: str, at: str, charge: str) -> str:
+    """Current source of benches/strike.inc on node, starting at time at."""
+    pulse = f"strike_i(time - {at}, {charge})"
+    if drain == "N+":
+        return f"{name} {node} vss I = {pulse} * strike_clamp(v(vss) - v({node}))"
+    if drain == "P+":
+        return f"{name} vdd {node} I = {pulse} * strike_clamp(v({node}) - v(vdd))"
+    raise BenchError(f"drain {drain!r} is not N+ or P+")
+
+
 def _level(value: int) -> str:
     return "{vdd}" if value else "0"
 
@@ -256,12 +266,7 @@ def strike_deck(condition: Condition, state: State, strikes: list) -> tuple:
     for copy, strike in enumerate(strikes):
         node = f"x{copy}.{strike.net}"
         lines += _copy(copy, "d", "clk", state)
-        if strike.drain == "N+":
-            lines.append(f"B{copy} {node} vss I = strike_i(time - strike_at, strike_qmax)"
-                         f" * strike_clamp(v(vss) - v({node}))")
-        else:
-            lines.append(f"B{copy} vdd {node} I = strike_i(time - strike_at, strike_qmax)"
-                         f" * strike_clamp(v({node}) - v(vdd))")
+        lines.append(strike_source(f"B{copy}", node, strike.drain, "strike_at", "strike_qmax"))
         columns += [_column(copy, name) for name in ["q", *STORAGE]]
         if strike.net not in STORAGE:
             columns.append(_column(copy, strike.net))
