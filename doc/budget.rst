@@ -41,10 +41,8 @@ faults                                                    5 min                 
 total                                                     60 min      404 s
 ========================================================  ==========  ==========  ==============================
 
-The recovery tables of vf_dicedfs_1 and the results table of its testbenches
-are not rebuilt in CI. The recovery study ran 48 transients in 68 minutes
-with four workers on a shared machine, and the testbench table takes about
-20 minutes with the three corners side by side.
+The recovery tables, edge tables and testbench results of vf_dicedfs_1 are
+not rebuilt in CI. Section 3 gives their run times.
 
 The largest parts of the pytest time are the review bench of the set filter
 case (``benches/review``) and the switch cell runs of the characteriser tests,
@@ -78,7 +76,34 @@ for the extracted cells of that commit, and 66.9 s for the extracted cells of
 commit b30342d, from before the sizing. The sizing thus adds about 8 s, and
 the rest of the rise from 46 s came with the machine on the later run.
 
-3. Open risk
+3. Studies outside CI
+=====================
+
+The studies below are made while designing and committed as documents. CI
+does not run them again: its tests check that their netlist checksums match
+the netlists they name, and read the committed edge tables. Each ran on this
+project's machine of eight cores, shared with the other runs of the day, on
+the schematic of vf_dicedfs_1 with sha256 e36f675b, except the edge table of
+the known-bad cell, which ran on ``tests/cases/vf_dicedfs_1_single_copy.spice``
+(sha256 48aea2f3).
+
+=========================================  ===========  =======  ============
+Study                                      Transients   Workers  Wall time
+=========================================  ===========  =======  ============
+Recovery and disturbance tables            48           3        26 min
+Testbench results, three corners           (benches)    3        21 min
+setb_strike, six conditions                (bench)      6        1.4 min
+Edge table, known-bad cell                 7300         4        143.5 min
+Edge table, vf_dicedfs_1                   8732         7        113.6 min
+=========================================  ===========  =======  ============
+
+The edge table of the known-bad cell struck 27,794 copies in its 7,300
+transients, and that of vf_dicedfs_1 struck 33,835 copies in 8,732, with one
+unstruck copy in each transient. Five and ten transients, in that order, ran
+again with a 20 ps time step. The second run took 46,765 s of user time, about
+1.4 s of one core for each struck copy.
+
+4. Open risk
 ============
 
 The estimate holds no runs for the search of the least upsetting neighbour

@@ -402,3 +402,81 @@ The circuit was fixed as the table gives.
      - The testbench dicedfs_edge, as for E1, and the set testbench
        dicedfs_set, which measures the supply current held in set with
        CLK low.
+
+
+5. Review at the clock edge
+===========================
+
+A simulation review of the schematic of vf_dicedfs_1 as it stood after the
+set circuit (sha256 131a5f61) struck its nets at times around the clock
+edges, which no bench had tried (R23 and R24). The plan was fixed, and one
+reviewer who had no part in it read the changed sections (R25 and R26). The
+circuit was then changed as the table gives. The netlist before the change
+is kept in ``tests/cases/vf_dicedfs_1_single_copy.spice`` as the known-bad
+cell, and both cases are testbenches against it and against the new
+schematic (``python -m vaultflop.strike.edgecases``). The set term of E2 no
+longer sits in a data copy. The set lines cut the master writers that would
+oppose them instead, and dicedfs_edge still covers E1 and E2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R23
+     - At tt, 3.3 V and 27 C, with Q = 0 and D = 0, an N+ strike of the LET
+       charge on the data copy db, 0.6 ns before the rising edge, held db
+       low until the edge. Master X1 and X3, both written from db, were at
+       3.55 V when the master closed, and Q rose through VDD/2 at 3.215 ns
+       and stayed at 3.3 V after the next falling edge.
+     - high
+     - Each master node is written from a data copy of its own. X2 and X4
+       take the D pin, which has no drain in the cell, and X1 and X3 take
+       the inverters d1 and d3. The set term moved from the data copy into
+       series cuts in the master writers (the flip-flop's document, section
+       2).
+     - tests/test_edgecases.py (the case upsets the known-bad cell and not
+       the schematic, struck on d1). The edge tables of the recovery
+       document. pending: vaultflop:spec:edge_strike_upsets
+   * - R24
+     - At ss, 3.0 V and 125 C, with Q = 0, D = 0 and CLK high, a P+ strike
+       of the scan maximum on master X1, 0.5 ns before the falling edge,
+       pulled master X4 to 0.51 V through X1's pull-down. The slave, with Xi
+       written from master X(i+1), closed with X3 at 2.46 V and X4 at
+       0.19 V, and Q read 3.0 V at 9 ns while the master recovered.
+     - high
+     - Each slave node is written by a clocked C-element gated by master
+       X(i+1) and X(i-1), so that one wrong master node releases the writer
+       (the flip-flop's document, section 2.1).
+     - tests/test_edgecases.py, as for R23, struck on mx1. The edge tables
+       of the recovery document. pending: vaultflop:spec:edge_strike_upsets
+   * - R25
+     - Two data copies of one master latch struck together 0.6 ns before
+       the rising edge close the master with X1 and X3 wrong. In the stored
+       tables such a pair forces a transparent latch, which rewrites itself,
+       so it was marked safe and could be drawn side by side.
+     - high
+     - The recovery document derives the edge-critical pairs from the
+       recovery and disturbance tables: the nodes that a pair forces in a
+       transparent latch are judged against the same latch when it is
+       opaque. They join the critical pairs of the spacing rule.
+     - tests/test_recovery.py (edge-critical pairs on made-up tables), and
+       section 4 of the recovery document. pending:
+       vaultflop:spec:critical_pairs_inside_rule
+   * - R26
+     - With the single-device slave writer gated the other way (PMOS from
+       master X(i-1), NMOS from X(i+1)), an S1 glitch 0.5 ns before the
+       falling edge turns both devices of slave X1's writer on while slave
+       X2 is held low, and the slave closes on a pair that does not
+       recover.
+     - high
+     - The C-element writer is used. It releases for any single wrong master
+       node, whatever its gate order, at the cost of eight devices (the
+       flip-flop's document, section 2.1).
+     - dicedfs_edge at three corners with D = Q and with D opposite to Q
+       (the results table of the flip-flop's document). The edge tables, in
+       which s1 and s2 are struck before both edges.

@@ -70,11 +70,13 @@ part of the way for a few hundred picoseconds, and the slave then closes on
 its own state. With slave Xi written from master X(i+1) alone, a P+ strike on
 master X1 0.5 ns before the falling edge at ss and 125 C closed the slave
 with X3 high and X4 low, which does not recover. A writer with one PMOS and
-one NMOS data device gated by different master nodes would cost four devices
-less, but it releases only for one of its two gate assignments, and the
-C-element needs no such argument. The set-line glitches across the falling
-edge of CLK (section 6) and the edge tables of the recovery document cover
-both choices of writer.
+one NMOS data device gated by different master nodes would cost two devices
+less for each slave node, eight in the cell. With one of its two gate
+assignments an S1 glitch before the falling edge turns both devices of a
+writer on (the design review, finding R26), so the choice would rest on that
+assignment, and the C-element needs no such argument. That writer was not
+simulated. The set-line glitches across the falling edge of CLK (section 6)
+and the edge table of the recovery document were run on the C-element writer.
 
 2.2 Clock copies
 ----------------
@@ -177,9 +179,9 @@ transistors and 84.6 um2. The set cuts in the master writers replace the set
 term that the gated copies carried, and the D pin serves two writers.
 
 The C-element puts three devices in series in each slave writer, where the
-clocked inverter had two, and CLK to Q grows with it. The table below gives the delays of the capture and set testbenches
-at tt, 3.3 V and 27 C, before the repair (sha256 131a5f61) and on this
-schematic (section 6).
+clocked inverter had two, and CLK to Q grows with it. The table below gives
+the delays of the capture and set testbenches at tt, 3.3 V and 27 C, before
+the repair (sha256 131a5f61) and on this schematic (section 6).
 
 =====================  ======  =====
 Delay (ns)             Before  After

@@ -1,9 +1,11 @@
 # ============================================================================
-# test_recovery.py  Recovery study method, criterion and table checksum
+# test_recovery.py  Recovery study, critical pairs and table checksum
 # ============================================================================
 
+import csv
 import functools
 import hashlib
+import itertools
 import re
 import tomllib
 from pathlib import Path
@@ -315,6 +317,221 @@ def test_critical_glitches():
 
 
 # ----------------------------------------------------------------------------
+# Critical and edge-critical pairs
+# ----------------------------------------------------------------------------
+# The master is transparent in Q=1 CLK=0 holding 0, and opaque holding 0 in
+# Q=0 CLK=1.
+
+FLOP        = recovery.flop_design()
+TRANSPARENT = "Q=1 CLK=0"
+OPAQUE      = "Q=0 CLK=1"
+
+
+def recovering():
+    return {(subset, state.label): [] for subset in recovery.subsets(FLOP.storage) for state in FLOP.states}
+
+
+def pushed(net, level, state, *nodes, upset=()):
+    return Glitch(net, level, state, {"tt 27": tuple(nodes)}, list(upset))
+
+
+def findings(table, rows, first, second=None):
+    names = {first} if second is None else {first, second}
+    return [item for item in recovery.critical_pairs(table, rows, FLOP)
+            if {item.net, item.other} - {None} == names and (second is not None or item.other is None)]
+
+
+DATA_COPIES = [pushed("c1", 1, TRANSPARENT, "mx1"), pushed("c3", 1, TRANSPARENT, "mx3")]
+
+
+@pytest.mark.parametrize("fails", (True, False), ids=("fails", "recovers"))
+def test_data_copies_of_a_transparent_master(fails):
+    table = recovering()
+    if fails:
+        table[("mx1", "mx3"), OPAQUE] = ["ss 125"]
+    found = findings(table, DATA_COPIES, "c1", "c3")
+    if not fails:
+        assert found == []
+        return
+    assert [(item.net, item.other, item.state, item.nodes, item.kind) for item in found] == [
+        ("c1", "c3", TRANSPARENT, ("mx1", "mx3"), "edge")]
+    assert found[0].opaque == (OPAQUE,) and found[0].failing == (("mx1", "mx3"),) and found[0].edge_only
+
+
+@pytest.mark.parametrize("transparent, opaque", [("Q=1 CLK=0", "Q=1 CLK=1"), ("Q=0 CLK=0", "Q=0 CLK=1")])
+def test_opaque_state_of_the_other_value_does_not_count(transparent, opaque):
+    table = recovering()
+    table[("mx1", "mx3"), opaque] = ["tt 27"]
+    rows = [pushed("c1", 1, transparent, "mx1"), pushed("c3", 1, transparent, "mx3")]
+    assert findings(table, rows, "c1", "c3") == []
+
+
+def test_one_node_of_each_latch_is_not_critical():
+    table = recovering()
+    for state in FLOP.states:
+        for latch in recovery.LATCHES:
+            for subset in itertools.combinations(latch.nodes, 2):
+                table[subset, state.label] = ["tt 27"]
+    rows = [pushed(net, level, state.label, node)
+            for state in FLOP.states for net, node in (("c1", "mx1"), ("w3", "sx3")) for level in (0, 1)]
+    assert findings(table, rows, "c1", "w3") == []
+
+
+def test_storage_node_with_a_net_that_forces_its_partner():
+    table = recovering()
+    table[("mx1", "mx3"), OPAQUE] = ["tt 27"]
+    found = findings(table, DATA_COPIES[1:], "c3", "mx1")
+    assert [(item.net, item.other, item.state, item.nodes, item.kind) for item in found] == [
+        ("c3", "mx1", TRANSPARENT, ("mx1", "mx3"), "edge")]
+    assert findings(table, DATA_COPIES[1:], "mx1") == []
+
+
+def test_three_nodes_without_a_failing_subset_are_critical():
+    rows = [pushed("c12", 0, TRANSPARENT, "mx1", "mx2"), pushed("c3", 1, TRANSPARENT, "mx3")]
+    found = findings(recovering(), rows, "c12", "c3")
+    assert [(item.kind, item.nodes, item.failing) for item in found] == [
+        ("stored", ("mx1", "mx2", "mx3"), ()), ("edge", ("mx1", "mx2", "mx3"), ())]
+    assert found[1].opaque == (OPAQUE,)
+    assert findings(recovering(), rows, "c12") == []
+
+
+def test_directions_of_one_net_never_combine():
+    table = recovering()
+    table[("mx1", "mx3"), OPAQUE] = ["tt 27"]
+    rows = [pushed("a", 0, TRANSPARENT, "mx1"), pushed("a", 1, TRANSPARENT, "mx3"),
+            pushed("b", 1, TRANSPARENT, "mx3"), pushed("ck", 1, TRANSPARENT)]
+    assert findings(table, rows, "a") == []
+    assert [item.nodes for item in findings(table, rows, "a", "b")] == [("mx1", "mx3")]
+    assert findings(table, rows, "b", "ck") == []
+    assert findings(table, rows, "a", "ck") == []
+
+
+def test_pair_order_does_not_change_the_result():
+    table = recovering()
+    table[("mx1", "mx3"), OPAQUE] = ["tt 27"]
+    ways = recovery.pushes(DATA_COPIES, FLOP)
+    state = FLOP.states[2]
+    assert state.label == TRANSPARENT
+    forward = recovery.pair_findings("c1", "c3", state, ways, FLOP, table)
+    backward = recovery.pair_findings("c3", "c1", state, ways, FLOP, table)
+    assert forward == backward and len(forward) == 1
+    assert (recovery.critical_pairs(table, DATA_COPIES, FLOP)
+            == recovery.critical_pairs(table, DATA_COPIES[::-1], FLOP))
+
+
+def test_stored_finding_clears_edge_only():
+    table = recovering()
+    table[("mx1", "mx3"), OPAQUE] = ["tt 27"]
+    rows = DATA_COPIES + [pushed("c1", 1, OPAQUE, "mx1"), pushed("c3", 1, OPAQUE, "mx3")]
+    found = findings(table, rows, "c1", "c3")
+    assert [(item.state, item.kind, item.edge_only) for item in found] == [
+        (OPAQUE, "stored", False), (TRANSPARENT, "edge", False)]
+
+
+def test_upset_glitch_is_critical_alone():
+    rows = [pushed("s2", 1, OPAQUE, upset=["ss 125"])]
+    found = findings(recovering(), rows, "s2")
+    assert [(item.state, item.kind, item.upset) for item in found] == [(OPAQUE, "stored", True)]
+
+
+def test_missing_state_in_the_table_fails():
+    table = {key: failed for key, failed in recovering().items() if key[1] != OPAQUE}
+    with pytest.raises(RecoveryError, match=OPAQUE):
+        recovery.critical_pairs(table, DATA_COPIES, FLOP)
+
+
+@pytest.mark.parametrize("rows, match", [
+    ([pushed("c1", 1, "Q=2 CLK=0", "mx1")], "no state"),
+    ([pushed("c1", 1, TRANSPARENT, "mx9")], "mx9"),
+    ([pushed("c1", 1, TRANSPARENT, "mx1"), pushed("c1", 1, TRANSPARENT, "mx1")], "twice"),
+    ([pushed("mx1", 1, TRANSPARENT, "mx1")], "storage node"),
+], ids=("state", "node", "twice", "storage"))
+def test_garbled_disturbance_row_fails(rows, match):
+    with pytest.raises(RecoveryError, match=match):
+        recovery.critical_pairs(recovering(), rows, FLOP)
+
+
+def test_design_without_an_opaque_state_fails():
+    design = Design(FLOP.storage, tuple(state for state in FLOP.states if state.inputs["CLK"] == 0), FLOP.latches)
+    table = {key: failed for key, failed in recovering().items()}
+    with pytest.raises(RecoveryError, match="opaque"):
+        recovery.critical_pairs(table, DATA_COPIES, design)
+
+
+def test_design_without_latches_fails():
+    with pytest.raises(RecoveryError, match="latches"):
+        recovery.critical_pairs(recovering(), DATA_COPIES, Design(FLOP.storage, FLOP.states))
+
+
+# ----------------------------------------------------------------------------
+# Document sections on edges and pairs
+# ----------------------------------------------------------------------------
+
+def flop_document(pairs):
+    netlist = recovery.read_netlist(LATCH, "vf_latch_1")
+    return recovery.document(netlist, "python -m vaultflop.strike.recovery", FLOP, conditions(),
+                             recovering(), [], [], 0, pairs)
+
+
+def test_document_includes_edge_tables_and_lists_edge_pairs():
+    table = recovering()
+    table[("mx1", "mx3"), OPAQUE] = ["tt 27"]
+    rows = DATA_COPIES + [pushed("c12", 0, "Q=0 CLK=0", "mx1", "mx2"), pushed("c4", 0, "Q=0 CLK=0", "mx4")]
+    lines = flop_document(recovery.critical_pairs(table, rows, FLOP)).splitlines()
+
+    for fragment in (recovery.EDGE_TABLE, recovery.KNOWN_BAD_EDGE_TABLE):
+        assert lines.count(f".. include:: {fragment}") == 1
+    assert lines.index("3. Clock edges") > lines.index("2. Disturbance")
+    assert lines.index("4. Critical and edge-critical pairs") > lines.index("3. Clock edges")
+    assert any(re.fullmatch(rf"c1 +c3 +{TRANSPARENT} +mx1 mx3 +{OPAQUE} +yes", line) for line in lines)
+    assert any(re.fullmatch(r"c12 +c4 +Q=0 CLK=0 +mx1 mx2 mx4 +Q=1 CLK=1, more than two nodes +no", line)
+               for line in lines)
+
+
+def test_document_without_edge_pairs_says_so():
+    text = flop_document([])
+    assert "No single net or pair is edge-critical." in text
+    assert "0 pairs and 0 single nets are critical" in text
+
+
+def write_fragment(folder, name, netlist_path):
+    path = folder / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    digest = hashlib.sha256(Path(netlist_path).read_bytes()).hexdigest()
+    path.write_text(f".. {'=' * 76}\n.. {Path(name).name}  Edge table\n.. {'=' * 76}\n\n"
+                    f":Netlist sha256: ``{digest}``\n", encoding="utf-8")
+
+
+def test_document_with_unexpanded_edge_tables_has_one_checksum(tmp_path):
+    document = tmp_path / "recovery.rst"
+    document.write_text(flop_document([]), encoding="utf-8")
+    write_fragment(tmp_path, recovery.EDGE_TABLE, SCHEMATIC)
+    write_fragment(tmp_path, recovery.KNOWN_BAD_EDGE_TABLE, ROOT / recovery.KNOWN_BAD_NETLIST)
+    assert recovery.read_checksum(document) == hashlib.sha256(LATCH.read_bytes()).hexdigest()
+
+
+def test_edge_table_checksum(tmp_path):
+    netlist = tmp_path / "vf_dicedfs_1.spice"
+    netlist.write_bytes((ROOT / recovery.KNOWN_BAD_NETLIST).read_bytes())
+    document = tmp_path / "recovery.rst"
+    document.write_text(flop_document([]), encoding="utf-8")
+
+    with pytest.raises(RecoveryError, match="no such document"):
+        recovery.check_edge_table(document, recovery.EDGE_TABLE, netlist)
+    write_fragment(tmp_path, recovery.EDGE_TABLE, netlist)
+    recovery.check_edge_table(document, recovery.EDGE_TABLE, netlist)
+
+    netlist.write_text(netlist.read_text(encoding="utf-8").replace("w=0.6u", "w=0.7u", 1), encoding="utf-8")
+    with pytest.raises(RecoveryError, match="sha256"):
+        recovery.check_edge_table(document, recovery.EDGE_TABLE, netlist)
+
+    document.write_text(document.read_text(encoding="utf-8").replace(
+        f".. include:: {recovery.EDGE_TABLE}\n", ""), encoding="utf-8")
+    with pytest.raises(RecoveryError, match="does not include"):
+        recovery.check_edge_table(document, recovery.EDGE_TABLE, netlist)
+
+
+# ----------------------------------------------------------------------------
 # Checksum of the committed tables
 # ----------------------------------------------------------------------------
 
@@ -324,11 +541,53 @@ def header(netlist_path):
                              conditions(), {(subset, state.label): [] for subset in
                                             recovery.subsets(LATCH_DESIGN.storage)
                                             for state in LATCH_DESIGN.states},
-                             [], [], 0)
+                             [], [], 0, [])
 
 
 def test_committed_tables_match_committed_schematic():
     recovery.check_checksum(DOCUMENT, SCHEMATIC)
+
+
+def test_edge_tables_match_their_netlists():
+    recovery.check_edge_table(DOCUMENT, recovery.EDGE_TABLE, SCHEMATIC)
+    recovery.check_edge_table(DOCUMENT, recovery.KNOWN_BAD_EDGE_TABLE, ROOT / recovery.KNOWN_BAD_NETLIST)
+
+
+def edge_windows(fragment) -> list:
+    path = (DOCUMENT.parent / fragment).with_suffix(".csv")
+    lines = path.read_text(encoding="utf-8").splitlines()
+    assert lines[0].startswith("# Generated by vaultflop.strike.edgetable")
+    return list(csv.DictReader(lines[1:]))
+
+
+def edge_conditions(fragment) -> set:
+    text = (DOCUMENT.parent / fragment).read_text(encoding="utf-8")
+    found = re.findall(r"^:Conditions: (.*)$", text, re.M)
+    assert len(found) == 1
+    return set(found[0].split(", "))
+
+
+SIX = {f"{process} {temp}" for process in ("tt", "ss") for temp in (-40, 27, 125)}
+
+
+def test_edge_table_of_the_schematic_is_empty():
+    assert edge_conditions(recovery.EDGE_TABLE) == SIX
+    assert edge_windows(recovery.EDGE_TABLE) == []
+
+
+def test_edge_table_of_the_known_bad_cell_holds_both_cases():
+    assert edge_conditions(recovery.KNOWN_BAD_EDGE_TABLE) == SIX
+    rows = edge_windows(recovery.KNOWN_BAD_EDGE_TABLE)
+    conditions = {(row["corner"], row["temp_c"]) for row in rows}
+    data_copy = {(row["corner"], row["temp_c"]) for row in rows
+                 if (row["net"], row["drain"], row["edge"], row["q"], row["d"]) == ("db", "N+", "rise", "0", "0")}
+    master = {(row["corner"], row["temp_c"]) for row in rows
+              if (row["net"], row["drain"], row["edge"], row["q"]) == ("mx1", "P+", "fall", "0")}
+    assert len(conditions) == 6
+    assert data_copy == conditions
+    assert master, "no window of a P+ strike on master X1 before the falling edge"
+    for row in rows:
+        assert float(row["from_ns"]) <= float(row["to_ns"]) < 0
 
 
 def test_document_starts_with_its_generator():

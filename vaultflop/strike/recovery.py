@@ -47,23 +47,34 @@ HOLD_SOURCE = ("the same at every condition, and longer than the widest SET_B gl
                "125 C")
 
 # ----------------------------------------------------------------------------
-# Forcing switch and time base
+# Forcing and time base
 # ----------------------------------------------------------------------------
 
-SWITCH_RON  = 10.0       # ohm
-SWITCH_ROFF = 1e18       # ohm
-FORCE_AT_NS = 0.1        # switch closes
-EDGE_NS     = 0.01       # control edge, centred on each switching time
+FORCE_OHM   = 10.0       # conductance to the rail when fully on
+FORCE_AT_NS = 0.1        # forcing starts
+EDGE_NS     = 0.01       # conductance ramp, centred on each switching time
 STEP_NS     = 0.02       # longest time step
 BAND        = 0.1        # of VDD, about each rail
 
-# The stack nodes of the set filter float between off devices, and an open
-# switch of the usual 1e12 ohm would pull them to its rail before the glitch.
-# The operating point of many copies needs more Newton steps than the default
+# A net is forced through a conductance that ramps from zero, not through an
+# ngspice switch. The switch's step change stopped the transient with
+# "timestep too small" on the cell with C-element slave writers, and its
+# open resistance would pull the floating stack nodes of the set filter to
+# its rail before the glitch. The operating point of many copies needs more Newton steps than the default
 # 100 (158 for 65 copies at tt and 27 C), and gmin stepping fails after them.
 OP_ITERATIONS = 1000
 
 STORAGE = tuple(f"{latch}{index}" for latch in ("mx", "sx") for index in range(1, 5))
+CLOCK   = "CLK"
+
+# ----------------------------------------------------------------------------
+# Edge tables
+# ----------------------------------------------------------------------------
+
+EDGE_GENERATOR       = "vaultflop.strike.edgetable"
+EDGE_TABLE           = f"edge/{CELL}.rst"
+KNOWN_BAD_EDGE_TABLE = f"edge/{CELL}_single_copy.rst"
+KNOWN_BAD_NETLIST    = f"tests/cases/{CELL}_single_copy.spice"
 
 
 class RecoveryError(RuntimeError):
@@ -133,9 +144,20 @@ class State:
 
 
 @dataclass(frozen=True)
+class Latch:
+    name:        str
+    nodes:       tuple
+    transparent: int         # CLK level
+
+
+LATCHES = (Latch("master", STORAGE[:4], 0), Latch("slave", STORAGE[4:], 1))
+
+
+@dataclass(frozen=True)
 class Design:
     storage: tuple
     states:  tuple
+    latches: tuple = ()
 
 
 def flop_design() -> Design:
@@ -146,7 +168,7 @@ def flop_design() -> Design:
             levels["Q"] = levels.pop("q")
             inputs = {"D": 1 - q, "CLK": clock, "SET_B": 1}
             states.append(State(f"Q={q} CLK={clock}", inputs, levels))
-    return Design(STORAGE, tuple(states))
+    return Design(STORAGE, tuple(states), LATCHES)
 
 
 def check_design(netlist: Netlist, design: Design) -> None:
@@ -299,8 +321,7 @@ def deck(netlist: Netlist, design: Design, condition: Condition, state: State,
              "VDD vdd 0 {vdd}\nVSS vss 0 0\n"]
     for port, level in state.inputs.items():
         lines.append(f"V{port} {port.lower()} 0 {'{vdd}' if level else '0'}\n")
-    lines.append(f".model force_sw sw vt=0.5 vh=0 ron={SWITCH_RON:g} roff={SWITCH_ROFF:.0e}\n"
-                 f"VFORCE force 0 PWL(0 0 {start - half:.6g}n 0 {start + half:.6g}n 1 "
+    lines.append(f"VFORCE force 0 PWL(0 0 {start - half:.6g}n 0 {start + half:.6g}n 1 "
                  f"{release - half:.6g}n 1 {release + half:.6g}n 0)\n")
 
     for copy, forcing in enumerate(copies):
@@ -310,13 +331,18 @@ def deck(netlist: Netlist, design: Design, condition: Condition, state: State,
                           for node in design.storage)
         lines.append(f".ic {levels}\n")
         for index, (net, level) in enumerate(forcing.items()):
-            lines.append(f"SF{copy}_{index} x{copy}.{net.lower()} {'vdd' if level else 'vss'} force 0 force_sw\n")
+            node, rail = f"x{copy}.{net.lower()}", "vdd" if level else "vss"
+            lines.append(f"BF{copy}_{index} {node} {rail} I = v(force) * (v({node}) - v({rail})) / {FORCE_OHM:g}\n")
 
     # KLU, because the factor time of Sparse 1.3 grows faster than the number
-    # of copies. Both gave final voltages within 0.1 uV on 16 copies.
+    # of copies. Both gave final voltages within 0.1 uV on 16 copies. KLU
+    # found the operating point of the cell with C-element slave writers
+    # singular until gmin stepping, and a shunt of 1e15 ohm on every node
+    # avoids that. With it the final voltages of 65 copies were within 1 uV of
+    # Sparse's, in a sixth of the time.
     watched = list(state.levels)
     lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-                 f"option klu\noption itl1={OP_ITERATIONS}\n"
+                 f"option klu\noption rshunt=1e15\noption itl1={OP_ITERATIONS}\n"
                  f"tran {STEP_NS:g}n {condition.stop_ns:.6g}n 0 {STEP_NS:g}n\n")
     for copy in range(len(copies)):
         columns = " ".join(_column(netlist, copy, net) for net in watched)
@@ -486,6 +512,140 @@ def critical_glitches(rows, table: dict, storage) -> list:
 
 
 # ----------------------------------------------------------------------------
+# Critical pairs
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Push:
+    nodes: frozenset     # storage nodes forced
+    upset: bool          # the glitch alone did not return
+
+
+@dataclass(frozen=True)
+class Critical:
+    net:       str
+    other:     str | None    # None for a single net
+    state:     str
+    nodes:     tuple         # forced storage nodes, of the transparent latch only for an edge finding
+    kind:      str           # "stored" or "edge"
+    failing:   tuple         # failing subsets of nodes, in the opaque states for an edge finding
+    opaque:    tuple = ()
+    upset:     bool = False
+    edge_only: bool = False
+
+
+def check_table(table: dict, design: Design) -> None:
+    for state in design.states:
+        missing = [subset for subset in subsets(design.storage) if (subset, state.label) not in table]
+        if missing:
+            more = f" and {len(missing) - 1} more subsets" if len(missing) > 1 else ""
+            raise RecoveryError(f"the recovery table has no entry for {' '.join(missing[0])} in "
+                                f"{state.label}{more}")
+
+
+def pushes(rows, design: Design) -> dict:
+    """Each way a net can be glitched in each state, as the storage nodes it forces."""
+    labels = [state.label for state in design.states]
+    found, seen = {}, set()
+    for row in rows:
+        where = f"{row.net} to {row.level} in {row.state}"
+        if row.state not in labels:
+            raise RecoveryError(f"{where}: the design has no state {row.state}")
+        if row.net in design.storage:
+            raise RecoveryError(f"{where}: {row.net} is a storage node and has no disturbance row")
+        if (row.net, row.level, row.state) in seen:
+            raise RecoveryError(f"{where}: the disturbance table gives this glitch twice")
+        seen.add((row.net, row.level, row.state))
+        unknown = [node for node in row.forced if node not in design.storage]
+        if unknown:
+            raise RecoveryError(f"{where}: forces {', '.join(unknown)}, which is not a storage node")
+        found.setdefault((row.net, row.state), []).append(Push(frozenset(row.forced), bool(row.upset)))
+
+    # a struck storage node forces itself
+    for state in design.states:
+        for node in design.storage:
+            found[node, state.label] = [Push(frozenset([node]), False)]
+    return found
+
+
+def ordered(nodes, storage) -> tuple:
+    return tuple(node for node in storage if node in nodes)
+
+
+def opaque_states(design: Design, state: State, latch: Latch) -> list:
+    """States in which the latch is opaque and holds what it holds in state."""
+    found = [other.label for other in design.states
+             if other.inputs.get(CLOCK) == 1 - latch.transparent
+             and all(other.levels[node] == state.levels[node] for node in latch.nodes)]
+    if not found:
+        raise RecoveryError(f"the design has no state in which the {latch.name} is opaque and holds "
+                            f"what it holds in {state.label}")
+    return found
+
+
+def judge(nodes: frozenset, upset: bool, state: State, design: Design, table: dict) -> list:
+    """Stored and edge findings of one forced set, as (nodes, kind, failing, opaque, upset)."""
+    storage = design.storage
+    found = []
+
+    # stored state
+    failing = [subset for subset in subsets(ordered(nodes, storage)) if table[subset, state.label]]
+    crowded = any(len(nodes & set(latch.nodes)) > 2 for latch in design.latches)
+    if failing or crowded or upset:
+        found.append((ordered(nodes, storage), "stored", tuple(failing), (), upset))
+
+    # A clock edge inside the glitch closes a transparent latch on the nodes
+    # forced in it. More than two nodes of one latch count as failing, because
+    # the recovery table holds subsets of one and two nodes only.
+    if CLOCK not in state.inputs:
+        raise RecoveryError(f"state {state.label} gives no {CLOCK} level")
+    for latch in design.latches:
+        held = ordered(nodes & set(latch.nodes), storage)
+        if latch.transparent != state.inputs[CLOCK] or not held:
+            continue
+        opaque = opaque_states(design, state, latch)
+        failing = [subset for subset in subsets(held) if any(table[subset, label] for label in opaque)]
+        where = [label for label in opaque if any(table[subset, label] for subset in failing)]
+        if failing or len(held) > 2:
+            found.append((held, "edge", tuple(failing), tuple(where or opaque), False))
+    return found
+
+
+def pair_findings(first: str, second, state: State, ways: dict, design: Design, table: dict) -> list:
+    """Findings of one net, or of two nets struck together, in one state."""
+    names = [first] if second is None else [first, second]
+    if len(set(names)) != len(names):
+        raise RecoveryError(f"{first} is paired with itself")
+    net, other = (first, None) if second is None else sorted(names)
+    found = {}
+    for combination in itertools.product(*(ways.get((name, state.label), []) for name in names)):
+        nodes = frozenset().union(*(push.nodes for push in combination))
+        upset = any(push.upset for push in combination)
+        for finding in judge(nodes, upset, state, design, table):
+            found[Critical(net, other, state.label, *finding)] = None
+    return list(found)
+
+
+def critical_pairs(table: dict, rows, design: Design) -> list:
+    """Single nets and pairs of nets that are critical in a stored state or at a clock edge."""
+    if not design.latches:
+        raise RecoveryError("the design names no latches")
+    check_table(table, design)
+    ways = pushes(rows, design)
+    nets = sorted({net for net, _ in ways})
+
+    found = []
+    for state in design.states:
+        for net in nets:
+            found += pair_findings(net, None, state, ways, design, table)
+        for first, second in itertools.combinations(nets, 2):
+            found += pair_findings(first, second, state, ways, design, table)
+
+    stored = {(item.net, item.other) for item in found if item.kind == "stored"}
+    return [replace(item, edge_only=(item.net, item.other) not in stored) for item in found]
+
+
+# ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
 
@@ -518,13 +678,33 @@ def _paragraph(text: str) -> str:
     return textwrap.fill(text, width=78) + "\n\n"
 
 
+def covered(item: Critical, found: list) -> bool:
+    """A pair whose finding one of its nets makes alone in the same state."""
+    if item.other is None:
+        return False
+    return any(single.other is None and single.kind == item.kind and single.state == item.state
+               and single.net in (item.net, item.other) and set(single.nodes) <= set(item.nodes)
+               for single in found)
+
+
+def counts(found: list, kind: str) -> tuple:
+    """Pairs and single nets with a finding of one kind in any state."""
+    names = {(item.net, item.other) for item in found if item.kind == kind}
+    return (sum(1 for _, other in names if other is not None), sum(1 for _, other in names if other is None))
+
+
+def _edge_row(item: Critical) -> list:
+    fails = ", ".join(item.opaque) if item.failing else f"{', '.join(item.opaque)}, more than two nodes"
+    return [item.net, item.other or "alone", item.state, " ".join(item.nodes), fails,
+            "yes" if item.edge_only else "no"]
+
+
 def document(netlist: Netlist, command: str, design: Design, conditions, table: dict,
-             rows: list, critical: list, runs: int) -> str:
+             rows: list, critical: list, runs: int, pairs: list) -> str:
     title = f"Recovery and disturbance tables of {netlist.cell}"
     states = [state.label for state in design.states]
     chosen = subsets(design.storage)
     count = len(conditions)
-    roff = f"{SWITCH_ROFF:.0e}".replace("e+", "e")
     rule = ".. " + "=" * 76 + "\n"
     out = [f".. Generated by {GENERATOR}; edit the generator, not this file\n",
            rule, f".. recovery.rst  {title}\n", rule, "\n",
@@ -542,8 +722,9 @@ def document(netlist: Netlist, command: str, design: Design, conditions, table: 
         f"storage nodes, with D = !Q and SET_B high. While CLK is low the master is transparent and "
         f"holds D, so its nodes then hold !Q."))
     out.append(_paragraph(
-        f"A net is forced to the opposite rail through an ngspice switch (Ron {SWITCH_RON:g} ohm, "
-        f"Roff {roff} ohm) for the hold time of the condition and then released. The cell "
+        f"A net is forced to the opposite rail through a conductance that ramps from zero to "
+        f"1/({FORCE_OHM:g} ohm) in {EDGE_NS * 1000:g} ps, held for the hold time of the condition, and "
+        f"ramped back to zero. The cell "
         f"has returned when, at the end of a window of strike_settle_ns after the release, every "
         f"storage node and Q is within {BAND * 100:g} % of VDD of the rail it stored. A subset "
         f"recovers only when the cell returns at all {count} conditions."))
@@ -604,6 +785,59 @@ def document(netlist: Netlist, command: str, design: Design, conditions, table: 
     if not any(row.upset for row in rows):
         out.append(_paragraph("No glitch of a single internal net upset the cell, in any state or at "
                               "any condition."))
+
+    # clock edges
+    out.append("3. Clock edges\n==============\n\n")
+    out.append(_paragraph(
+        f"The tables above see no clock edge. The edge tables below are made by "
+        f"``python -m {EDGE_GENERATOR}`` for this netlist and for the known-bad cell before the "
+        f"edge repair, ``{KNOWN_BAD_NETLIST}``, which writes two master nodes from one data copy and "
+        f"slave Xi from master X(i+1) alone. Each edge table carries the checksum of the netlist "
+        f"it was measured on."))
+    out.append(f".. include:: {EDGE_TABLE}\n\n.. include:: {KNOWN_BAD_EDGE_TABLE}\n\n")
+
+    # critical pairs
+    out.append("4. Critical and edge-critical pairs\n===================================\n\n")
+    out.append(_paragraph(
+        "A driver net can be glitched in each direction that the disturbance table gives it in a "
+        "state, and a glitch forces the storage nodes of its row at any condition. A struck storage "
+        "node forces itself. Two nets struck together force the nodes of one glitch of each, in "
+        "every combination. "
+        "A single net or a pair is critical in a stored state when the nodes it forces contain a "
+        "subset that does not recover in that state, or when one of its glitches upset the cell "
+        "alone. It is edge-critical when the nodes it forces in a transparent latch contain a "
+        "subset that does not recover in the same latch when it is opaque and holds the same "
+        "value, because a clock edge inside the glitch closes the latch on that subset. More than "
+        "two forced nodes of one latch count as critical in both cases, because the recovery table "
+        "holds subsets of one and two nodes only. The edge-critical pairs join the critical pairs "
+        "of the spacing rule."))
+    stored_pairs, stored_singles = counts(pairs, "stored")
+    out.append(_paragraph(
+        f"{stored_pairs} pairs and {stored_singles} single nets are critical in at least one "
+        f"stored state."))
+    edge = [item for item in pairs if item.kind == "edge"]
+    listed = [item for item in edge if not covered(item, edge)]
+    listed.sort(key=lambda item: (item.other is not None, states.index(item.state), item.net,
+                                  item.other or ""))
+    if listed:
+        out.append(_paragraph(
+            "The table below lists the single nets and pairs that are edge-critical, with the state "
+            "in which the latch is transparent, the nodes forced in that latch and the opaque state "
+            "in which a subset of them fails. Edge only marks a net or pair that is critical in no "
+            "stored state."))
+        out.append(rst_table(["Net", "With", "Transparent in", "Forced nodes", "Fails in", "Edge only"],
+                             [_edge_row(item) for item in listed]))
+        out.append("\n")
+        edge_pairs, _ = counts(edge, "edge")
+        only = len({(item.net, item.other) for item in edge if item.edge_only and item.other is not None})
+        hidden = len(edge) - len(listed)
+        text = f"Of {edge_pairs} edge-critical pairs, {only} are critical only at an edge."
+        if hidden:
+            text += (f" The table leaves out {hidden} findings of pairs in which one of the two nets "
+                     f"forces the same nodes alone in the same state.")
+        out.append(_paragraph(text))
+    else:
+        out.append(_paragraph("No single net or pair is edge-critical."))
     return "".join(out).rstrip("\n") + "\n"
 
 
@@ -613,6 +847,8 @@ def read_checksum(path) -> str:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise RecoveryError(f"{path}: no such document") from None
+    # The included edge tables carry checksums of their own, and they stay
+    # out of the count because the text is read with its includes unexpanded.
     found = re.findall(r"^:Netlist sha256: ``([0-9a-f]{64})``$", text, re.M)
     if len(found) != 1:
         raise RecoveryError(f"{path}: the header gives {len(found)} netlist checksums instead of one")
@@ -629,6 +865,18 @@ def check_checksum(document_path, netlist_path) -> None:
     if actual != recorded:
         raise RecoveryError(f"{document_path} was measured on a netlist with sha256 {recorded}, "
                             f"and {path} has {actual}")
+
+
+def check_edge_table(document_path, fragment: str, netlist_path) -> None:
+    """The document includes an edge table measured on this netlist."""
+    document_path = Path(document_path)
+    try:
+        lines = document_path.read_text(encoding="utf-8").splitlines()
+    except FileNotFoundError:
+        raise RecoveryError(f"{document_path}: no such document") from None
+    if f".. include:: {fragment}" not in lines:
+        raise RecoveryError(f"{document_path} does not include {fragment}")
+    check_checksum(document_path.parent / fragment, netlist_path)
 
 
 # ----------------------------------------------------------------------------
@@ -682,6 +930,7 @@ def main(argv=None) -> int:
     try:
         table = recovery_table(recovery, subsets(design.storage), design.states, conditions)
         rows = disturbance_table(disturbance, driver_nets(netlist, design), design.states, conditions)
+        pairs = critical_pairs(table, rows, design)
     except RecoveryError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -689,8 +938,8 @@ def main(argv=None) -> int:
 
     command = shlex.join(["python", "-m", GENERATOR, *argv])
     options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(document(netlist, command, design, conditions, table, rows, critical, 2 * len(jobs)),
-                           encoding="utf-8")
+    options.out.write_text(document(netlist, command, design, conditions, table, rows, critical,
+                                    2 * len(jobs), pairs), encoding="utf-8")
 
     print(f"{2 * len(jobs)} transients in {elapsed:.0f} s with {options.jobs} workers")
     for state in design.states:
@@ -700,6 +949,12 @@ def main(argv=None) -> int:
         print(f"critical: {row.net} to {row.level} in {row.state}: {reason}")
     if not critical:
         print("no internal net upsets the cell or forces a subset that does not recover")
+    for kind in ("stored", "edge"):
+        count, alone = counts(pairs, kind)
+        print(f"{kind}: {count} critical pairs and {alone} critical single nets")
+    for item in pairs:
+        if item.edge_only:
+            print(f"edge only: {item.net} {item.other or 'alone'} in {item.state}, forces {' '.join(item.nodes)}")
     print(f"wrote {options.out}")
     return 0
 

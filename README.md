@@ -65,7 +65,7 @@ The stick format and the template are described in `doc/template.rst`. All build
 | doc/sizing.rst           | sizes of vf_inv_1 and vf_buf_4, and why          |
 | doc/dicedfs.rst          | circuit of vf_dicedfs_1 and its set filter       |
 | doc/dicedfs_results.rst  | testbench results of vf_dicedfs_1 (generated)    |
-| doc/recovery.rst         | DICE recovery and disturbance tables (generated) |
+| doc/recovery.rst         | DICE recovery, disturbance and edge tables (generated) |
 
 ## 6. Benches and studies
 
@@ -73,9 +73,10 @@ The stick format and the template are described in `doc/template.rst`. All build
 
 Two more sets of runs are made while designing and are not part of CI:
 
-| command                                              | writes                  |
-|------------------------------------------------------|-------------------------|
-| `.venv/bin/python -m vaultflop.strike.benchtable`    | doc/dicedfs_results.rst |
-| `.venv/bin/python -m vaultflop.strike.recovery`      | doc/recovery.rst        |
+| command                                                                | writes                  |
+|------------------------------------------------------------------------|-------------------------|
+| `.venv/bin/python -m vaultflop.strike.benchtable`                      | doc/dicedfs_results.rst |
+| `.venv/bin/python -m vaultflop.strike.recovery`                        | doc/recovery.rst        |
+| `.venv/bin/python -m vaultflop.strike.edgetable --netlist FILE --out doc/edge/NAME.rst` | doc/edge/NAME.rst and NAME.csv |
 
-The first runs the testbenches of `benches/` through `signoff sim signoff/benches.toml` at the three corners, in about 20 minutes with the corners side by side. The second measures the recovery tables at six conditions. Both documents carry the checksum of the netlist they were made on, and a test fails when the committed schematic no longer matches the recovery tables.
+The first runs the testbenches of `benches/` through `signoff sim signoff/benches.toml` at the three corners, in about 20 minutes with the corners side by side. The second measures the recovery tables at six conditions. The third strikes every internal net around both clock edges at six conditions, for the schematic and for the known-bad cell `tests/cases/vf_dicedfs_1_single_copy.spice`, and the recovery document includes both tables. Every document carries the checksum of the netlist it was made on, and a test fails when the committed schematic no longer matches the recovery or edge tables. `.venv/bin/python -m vaultflop.strike.edgecases --netlist FILE --case r23|r24` runs one of the two strikes before a clock edge that upset the known-bad cell.
