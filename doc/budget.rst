@@ -9,12 +9,16 @@ vaultflop CI budget
 CI must finish within 60 minutes on a machine of two cores, and the target is
 50 minutes. ``.ci/run`` prints the wall time of each stage and the number of
 cores it saw. Every figure below comes from one run of ``.ci/run`` on a fresh
-clone of main at commit b4ea85b, with an empty HOME, on this project's machine
-restricted to two cores (``taskset -c 0,1``), on 2026-12-20. Its three stages
-took 404 s together, against 287 s at commit 9e59385 the day before. The rise
-comes from the setb_strike bench, which sign-off now runs at six conditions on
-the schematic of vf_dicedfs_1, and from the tests of the strike benches. The
-same run at commit 40d6710, on a busier machine, took 541 s.
+clone of main at commit 385ada9, with an empty HOME, on this project's machine
+restricted to two cores (``taskset -c 0,1``), on 2026-12-20, with no other
+run on the machine. Its three stages took 261 s together (venvs 52 s, build
+38 s, check 171 s). The run at commit b4ea85b on the same day took 404 s
+(venvs 88 s, build 70 s, check 246 s) while other runs shared the machine,
+and the run at commit 40d6710, on a busier machine, took 541 s. The work of
+the stages has not shrunk since b4ea85b: the schematic of vf_dicedfs_1 has
+more devices, and pytest has 466 tests against 339. The drop most likely
+comes from the load of the machine, which neither run measured, so the budget
+is read against the higher of the two totals as well.
 
 1. Measured stages
 ==================
@@ -25,12 +29,12 @@ architecture. Stages whose parts are not built yet keep their estimate.
 ========================================================  ==========  ==========  ==============================
 Stage                                                     Estimate    Measured    Contents of the run
 ========================================================  ==========  ==========  ==============================
-venvs, cells, extract                                     5 min       98 s        venvs 88 s, cells and extract
+venvs, cells, extract                                     5 min       59 s        venvs 52 s, cells and extract
 characterisation, 2 flip-flops at 3 corners               17 min                  not built
-characterisation, 7 smaller cells                         5 min       60 s        5 cells, 172 runs
+characterisation, 7 smaller cells                         5 min       31 s        5 cells, 172 runs
 block (ORFS) and OpenSTA                                  3 min                   not built
-pytest and Icarus                                         2 min       34 s        pytest only
-signoff drawn, logic, liberty, arcs                       10 min      210 s       every check of 5 cells, and
+pytest and Icarus                                         2 min       39 s        pytest only, 466 tests
+signoff drawn, logic, liberty, arcs                       10 min      132 s       every check of 5 cells, and
                                                                                   setb_strike at 6 conditions
 strike_single, 6 conditions                               3 min                   not built
 strike_pairs, 6 conditions                                6 min                   not built
@@ -38,7 +42,7 @@ setb_strike and setflt strikes, 6 conditions              1 min       (above)   
 strike_baseline and spacing                               1 min                   not built
 strike_cases, 6 conditions                                2 min                   not built
 faults                                                    5 min                   not built
-total                                                     60 min      404 s
+total                                                     60 min      261 s
 ========================================================  ==========  ==========  ==============================
 
 The recovery tables, edge tables and testbench results of vf_dicedfs_1 are
@@ -60,15 +64,16 @@ grid point again with a doubled window.
 ================  ======  ================
 Corner            Runs    ngspice time
 ================  ======  ================
-tt_3p30V_27C      57      34.9 s
-ss_3p00V_125C     58      44.5 s
-ff_3p60V_m40C     57      33.4 s
+tt_3p30V_27C      57      18.6 s
+ss_3p00V_125C     58      21.6 s
+ff_3p60V_m40C     57      17.5 s
 ================  ======  ================
 
-The 172 runs took 60 s of wall time on two cores, about 0.65 s of one core
-each, against the 1.5 s for a delay run that the architecture assumed. They
-come from cells of two to twelve transistors, and a flip-flop will take longer
-for each point.
+The 172 runs took 31.4 s of wall time on two cores, about 0.34 s of ngspice
+time each, against the 1.5 s for a delay run that the architecture assumed.
+They come from cells of two to twelve transistors, and a flip-flop will take
+longer for each point. In the run at commit b4ea85b, with other runs on the
+machine, the same 172 runs took 60 s of wall time and 112.8 s of ngspice time.
 
 The run at commit 1dea93b took 46 s for 173 runs. On the same machine, after
 the CI run above, the characteriser of commit 9e59385 took 75.0 s on two cores
