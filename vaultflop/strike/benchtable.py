@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vaultflop.characterize.corners import CornerError, read_corners
+from vaultflop.strike.dicedfs_strike import let_charge_fc
 
 GENERATOR = "vaultflop.strike.benchtable"
 ROOT      = Path(__file__).resolve().parents[2]
@@ -345,10 +346,10 @@ def document(data: dict, command: str, params: dict, limits_corners: list) -> st
 
 
 def _strike_model(params: dict) -> str:
-    qmax = params["strike_qmax_factor"] * params["strike_let"] * 10.35e-15 * params["strike_depth_um"]
+    qmax = params["strike_qmax_factor"] * let_charge_fc(params)
     return (f"The strike current is that of benches/strike.inc, with LET {params['strike_let']:g}, a "
             f"collection depth of {params['strike_depth_um']:g} um, tr = {params['strike_tr_ps']:g} ps and "
-            f"tf = {params['strike_tf_ps']:g} ps, which gives strike_qmax = {qmax * 1e15:.1f} fC. The state "
+            f"tf = {params['strike_tf_ps']:g} ps, which gives strike_qmax = {qmax:.1f} fC. The state "
             f"is judged {params['strike_settle_ns']:g} ns after the strike, with no clock edge.")
 
 

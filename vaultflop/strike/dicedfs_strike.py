@@ -204,6 +204,15 @@ def judge(strike: Strike, times, waves: dict, net_wave, vdd: float, end: float) 
 # Decks
 # ----------------------------------------------------------------------------
 
+# benches/strike.inc: strike_qlet = strike_let * 10.35e-15 * strike_depth_um
+FC_PER_LET_UM = 10.35    # fC for each um of collection depth and each MeV cm2/mg of LET
+
+
+def let_charge_fc(params: dict) -> float:
+    """The LET charge strike_qlet of benches/strike.inc, in fC."""
+    return params["strike_let"] * FC_PER_LET_UM * params["strike_depth_um"]
+
+
 def strike_source(name: str, node: str, drain: str, at: str, charge: str) -> str:
     """Current source of benches/strike.inc on node, starting at time at."""
     pulse = f"strike_i(time - {at}, {charge})"

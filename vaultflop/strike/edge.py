@@ -14,7 +14,7 @@ from vaultflop.characterize import ngspice
 from vaultflop.characterize.corners import Corner, CornerError, read_corners
 from vaultflop.strike.dicedfs_strike import CELL, STRIKE, drains, read_nets, strike_source
 from vaultflop.strike.environment import BenchError
-from vaultflop.strike.states import STORAGE
+from vaultflop.strike.states import STORAGE, latch_levels
 
 EDGES      = ("rise", "fall")
 BAND       = 0.1         # of VDD, about each rail
@@ -156,15 +156,6 @@ class State:
 
 
 STATES = tuple(State(q, d) for q in (0, 1) for d in (0, 1))
-
-
-def latch_levels(master: int, slave: int) -> dict:
-    """Q and the storage nodes, with X1 = X3 = the stored value."""
-    levels = {"q": slave}
-    for latch, value in (("mx", master), ("sx", slave)):
-        for index in range(1, 5):
-            levels[f"{latch}{index}"] = value if index % 2 else 1 - value
-    return levels
 
 
 def before(state: State, edge: str) -> dict:

@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from vaultflop.characterize import ngspice
+from vaultflop.characterize.measure import MeasureError, crossing as directed_crossing
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike.dicedfs_strike import (CELL, FINE_SPAN, FINE_STEP, MAX_STEP, STEP, STORAGE,
-                                             STRIKE, loose_nodes, read_nets, strike_source,
+                                             STRIKE, let_charge_fc, loose_nodes, read_nets, strike_source,
                                              wrong_nodes)
 from vaultflop.strike.edge import read_conditions
 from vaultflop.strike.environment import BenchError
@@ -96,8 +97,7 @@ def read_condition(case: Case, limits=LIMITS) -> tuple:
 
 
 def charge_fc(case: Case, params: dict) -> float:
-    qlet = params["strike_let"] * 10.35 * params["strike_depth_um"]
-    return qlet * (params["strike_qmax_factor"] if case.charge == "strike_qmax" else 1)
+    return let_charge_fc(params) * (params["strike_qmax_factor"] if case.charge == "strike_qmax" else 1)
 
 
 # ----------------------------------------------------------------------------
@@ -177,16 +177,12 @@ def deck(case: Case, netlist: Path, net: str, corner, params: dict) -> str:
 # ----------------------------------------------------------------------------
 
 def crossing(times, wave, level: float, after: float):
-    """First time after a given time at which wave crosses level, or None."""
-    keep = times >= after
-    times, wave = times[keep], wave[keep] - level
-    sides = np.signbit(wave)
-    changes = np.nonzero(sides[1:] != sides[:-1])[0]
-    if not len(changes):
+    """First time after a given time at which wave crosses level, either way, or None."""
+    direction = "fall" if np.interp(after, times, wave) >= level else "rise"
+    try:
+        return directed_crossing(times, wave, level, direction, after)
+    except MeasureError:
         return None
-    index = changes[0]
-    t0, t1, v0, v1 = times[index], times[index + 1], wave[index], wave[index + 1]
-    return float(t0 + (t1 - t0) * v0 / (v0 - v1)) if v0 != v1 else float(t0)
 
 
 def measure(case: Case, net: str, waves: dict, vdd: float) -> Figures:

@@ -16,6 +16,7 @@ from pathlib import Path
 
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import edge
+from vaultflop.strike.dicedfs_strike import let_charge_fc
 from vaultflop.strike.edge import CELL, EDGES, STATES, State, Strike
 from vaultflop.strike.environment import BenchError
 from vaultflop.strike.recovery import rst_table
@@ -299,10 +300,10 @@ def _model(conditions) -> str:
     if len(params) != 1:
         raise BenchError("the strike model differs between the conditions of one table")
     values = dict(params.pop())
-    qmax = values["strike_qmax_factor"] * values["strike_let"] * 10.35e-15 * values["strike_depth_um"]
+    qmax = values["strike_qmax_factor"] * let_charge_fc(values)
     return (f"LET {values['strike_let']:g}, a collection depth of {values['strike_depth_um']:g} um, "
             f"tr = {values['strike_tr_ps']:g} ps and tf = {values['strike_tf_ps']:g} ps, at the scan maximum of "
-            f"{values['strike_qmax_factor']:g} times the LET charge ({qmax * 1e15:.1f} fC)")
+            f"{values['strike_qmax_factor']:g} times the LET charge ({qmax:.1f} fC)")
 
 
 def shown(path: Path) -> str:

@@ -60,8 +60,9 @@ BAND        = 0.1        # of VDD, about each rail
 # ngspice switch. The switch's step change stopped the transient with
 # "timestep too small" on the cell with C-element slave writers, and its
 # open resistance would pull the floating stack nodes of the set filter to
-# its rail before the glitch. The operating point of many copies needs more Newton steps than the default
-# 100 (158 for 65 copies at tt and 27 C), and gmin stepping fails after them.
+# its rail before the glitch. The operating point of many copies needs more
+# Newton steps than the default 100 (158 for 65 copies at tt and 27 C), and
+# gmin stepping fails after them.
 OP_ITERATIONS = 1000
 
 STORAGE = tuple(f"{latch}{index}" for latch in ("mx", "sx") for index in range(1, 5))
