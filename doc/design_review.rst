@@ -441,7 +441,9 @@ oppose them instead, and dicedfs_edge still covers E1 and E2.
        2).
      - tests/test_edgecases.py (the case upsets the known-bad cell and not
        the schematic, struck on d1). The edge tables of the recovery
-       document. pending: vaultflop:spec:edge_strike_upsets
+       document. strike_edge at six conditions on the schematic (the
+       flip-flop's document, section 8). pending:
+       vaultflop:spec:edge_strike_upsets until the layout is drawn
    * - R24
      - At ss, 3.0 V and 125 C, with Q = 0, D = 0 and CLK high, a P+ strike
        of the scan maximum on master X1, 0.5 ns before the falling edge,
@@ -453,7 +455,8 @@ oppose them instead, and dicedfs_edge still covers E1 and E2.
        X(i+1) and X(i-1), so that one wrong master node releases the writer
        (the flip-flop's document, section 2.1).
      - tests/test_edgecases.py, as for R23, struck on mx1. The edge tables
-       of the recovery document. pending: vaultflop:spec:edge_strike_upsets
+       of the recovery document. strike_edge, as for R23. pending:
+       vaultflop:spec:edge_strike_upsets until the layout is drawn
    * - R25
      - Two data copies of one master latch struck together 0.6 ns before
        the rising edge close the master with X1 and X3 wrong. In the stored
@@ -480,3 +483,87 @@ oppose them instead, and dicedfs_edge still covers E1 and E2.
      - dicedfs_edge at three corners with D = Q and with D opposite to Q
        (the results table of the flip-flop's document). The edge tables, in
        which s1 and s2 are struck before both edges.
+   * - R27
+     - A scan that struck after the edge instead of before it reports no
+       upset on the repaired cell and none on the known-bad cell either,
+       because the data copy reaches no node while CLK is high.
+     - high
+     - The known-bad cell's edge table fixes the bench's times, two inside
+       every window at every condition, and a test requires the bench to
+       find every upset that the table lists at those nets and times.
+     - tests/test_edgebench.py (all 30 listed upsets at tt and 27 C, and
+       planted bugs that strike after the edge or at the other edge miss
+       the data-copy and master-node upsets). The bench on the known-bad
+       cell at six conditions (the flip-flop's document, section 8).
+   * - R28
+     - At the review's rate of 0.18 s a copy-ns, the edge scan alone costs
+       about 25 CPU minutes, which the budget had counted at half.
+     - medium
+     - The strike rate of the flip-flop is measured by the bench itself,
+       and the budget document projects every strike stage from it and
+       names the cuts that touch no specification row.
+     - The sign-off run of strike_edge on two cores (the budget document,
+       sections 1 and 3).
+
+
+6. Review of the edge bench
+===========================
+
+The edge bench strikes fewer nets than the plan first named, at two times
+instead of three, so the changed plan was reviewed once more by one reviewer
+who had no part in it and was given only the brief and the changed plan.
+Two cases did not hold when worked through. A glitch on a data copy before
+the falling edge reaches one master node, and the C-element slave writer
+releases for one wrong master node. An S1 glitch before the falling edge
+leaves the slave on the pair in the set direction, which recovers. The four
+findings are given below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R29
+     - At the measured cost of about 1.3 s of one core for each strike, the
+       edge bench takes about 37 minutes on two cores, and the strike stages
+       of the plan then exceed 60 minutes before any characterisation. The
+       plan's total still counted the bench at 13 minutes.
+     - high
+     - The budget document projects each strike stage from the measured
+       rate, names the cuts that touch no specification row in the order
+       they would be taken, and states the gap that remains.
+     - The CI run on two cores (the budget document, sections 1 and 3).
+   * - R30
+     - A selector that chose the latch that opens at each edge would leave
+       the data copies out before the rising edge, and a known-bad test
+       handed the window nets directly would still pass.
+     - high
+     - The test's nets are cut to the selector's lists, so a net left out
+       drops its expected upsets, and the test requires all 30. Every net
+       with a window must be in the list of its edge, and a planted bug in
+       the selector must leave db, db_p and dp out.
+     - tests/test_edgebench.py
+   * - R31
+     - Both planted bugs were judged on the data-copy strike before the
+       rising edge only, so a slip that moved only the falling-edge strikes
+       after the edge would not be shown to fail.
+     - medium
+     - The known-bad test at tt and 27 C requires the 16 listed upsets of
+       mx1 to mx4 before the falling edge as well, and the planted bugs are
+       judged on a P+ strike on mx1 before the falling edge too.
+     - tests/test_edgebench.py
+   * - R32
+     - The edge table steps 0.2 ns, so a window narrower than that between
+       two steps is not in it, and the rule that both times lie in every
+       window cannot cover such a window.
+     - medium
+     - None in this change. The bench with its own nets found exactly the
+       listed upsets at the two times on the known-bad cell at all six
+       conditions, and no other. A finer table is a design-time run of
+       several hours, and the flip-flop's document states the limit.
+     - The six-condition run on the known-bad cell (the flip-flop's
+       document, section 8).

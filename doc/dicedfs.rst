@@ -304,3 +304,53 @@ clock edge, because an edge inside their glitch closes a transparent latch on
 a subset that does not recover. Some of them are critical there only, such as
 the data copies d1 and d3 and the writer stack nodes of master X1 and X3. The
 layout spaces them with the other critical pairs.
+
+8. Strikes at the clock edges
+=============================
+
+The strike_edge bench of the sign-off configuration strikes the schematic at
+fixed times before each edge of CLK, at each of the six strike conditions.
+At each edge it strikes the nets of the latch that closes there, which it
+reads from the netlist: the four storage nodes, the stack nodes of every
+device chain whose channel reaches them, the internal nets on the gates of
+those chains, and the stack nodes of the devices that drive those gate nets,
+other than storage nodes. The latch that opens at an edge is written again
+from its writers after the edge and holds no value across it. The edge table
+of the recovery document strikes every internal net at both edges. The table
+below gives the nets of this schematic.
+
+======  ============  ====  =================================================
+Edge    Latch closed  Nets  Groups
+======  ============  ====  =================================================
+rise    master        29    mx1 to mx4, the twelve master writer stack nodes,
+                            d1, d3, the four clock copies, s1, s2, late, and
+                            the stack nodes late_n1 to late_n3 and s2_p
+fall    slave         31    sx1 to sx4, the sixteen slave writer stack nodes,
+                            mx1 to mx4, the four clock copies, s1, s2 and s2_p
+======  ============  ====  =================================================
+
+Every net is struck 0.60 ns and 0.55 ns before the CLK midpoint, in the four
+states of Q and D with SET_B high, at the scan maximum and with each drain
+that moves the net away from its level in an unstruck run of the same state.
+Up to four strikes of one time share a transient with an unstruck copy. Q and
+the eight storage nodes are judged 2.5 ns (strike_settle_ns) after the edge
+against the state that the edge should leave, as in the edge table, and
+edge_strike_upsets counts the strikes that leave any of them wrong or outside
+10 % of VDD of its rail. A strike whose net never crossed VDD/2 away from its
+level is counted apart. Most of these are the drain that pushes a net at an
+intermediate level further toward the rail that it is nearer.
+
+The two times come from the edge table of the known-bad cell. Its narrowest
+window, a P+ strike on dp before the rising edge with Q = 0 and D = 0, runs
+from -0.65 ns to -0.50 ns at tt and 27 C and at ss and 27 C. Both times lie
+inside it, each 0.05 ns from an end, and inside every other window of that
+table at every condition. The table steps 0.2 ns, so a window narrower than
+that between two of its steps is not known, and the claim covers the windows
+that it lists.
+
+The bench was run outside CI on the known-bad cell with its own nets, 23 at
+each edge, at all six conditions, with the SIGNOFF variables set as sign-off
+sets them. It left exactly the upsets that the known-bad cell's edge table
+lists at the two times and no other: 30 at each condition, and 28 at 125 C,
+where dp has no window. Every struck net among them crossed VDD/2. A test of
+CI repeats this at tt and 27 C on the nets with windows, and requires all 30.

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import setb
+from . import edgebench, setb
 
 
 def main(argv=None) -> int:
@@ -21,9 +21,17 @@ def main(argv=None) -> int:
     setb_parser.add_argument("--extracted", type=Path, default=setb.EXTRACTED,
                              help="folder of the extracted vf_inv_1 and vf_buf_4")
 
+    edge_parser = benches.add_parser("edge", help="strikes timed before each clock edge")
+    edge_parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                             help="ngspice workers at once")
+    edge_parser.add_argument("--nets", nargs="+", metavar="NET",
+                             help="strike only these of the nets chosen for each edge")
+
     options = parser.parse_args(argv)
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if options.bench == "edge":
+        return edgebench.main(os.environ, options.jobs, options.nets)
     return setb.main(os.environ, options.jobs, options.extracted)
 
 

@@ -114,8 +114,8 @@ def _element_nets(tokens) -> list:
     raise BenchError(f"element {tokens[0]} is of a kind that this bench does not read")
 
 
-def read_nets(path, cell=CELL) -> list:
-    """Internal nets of the cell, lower case, in order of first use."""
+def read_elements(path, cell=CELL) -> list:
+    """Element lines of the cell, as tokens, after its ports are checked."""
     path = Path(path)
     try:
         lines = statements(path.read_text(encoding="utf-8"))
@@ -133,13 +133,21 @@ def read_nets(path, cell=CELL) -> list:
     if ports != PORTS:
         raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
-    nets = []
+    elements = []
     for tokens in lines[start + 1:]:
         keyword = tokens[0].lower()
         if keyword == ".ends":
-            break
+            return elements
         if keyword.startswith("."):
             raise BenchError(f"{path}: {' '.join(tokens)} inside {cell}")
+        elements.append(tokens)
+    raise BenchError(f"{path}: {cell} has no .ends")
+
+
+def read_nets(path, cell=CELL) -> list:
+    """Internal nets of the cell, lower case, in order of first use."""
+    nets = []
+    for tokens in read_elements(path, cell):
         try:
             found = _element_nets(tokens)
         except BenchError as error:
@@ -148,8 +156,6 @@ def read_nets(path, cell=CELL) -> list:
             net = net.lower()
             if net.upper() not in PORTS and net not in nets:
                 nets.append(net)
-    else:
-        raise BenchError(f"{path}: {cell} has no .ends")
 
     missing = [node for node in STORAGE if node not in nets]
     if missing:

@@ -97,6 +97,7 @@ class Condition:
     corner:    Corner
     params:    tuple     # strike model, (name, value)
     settle_ns: float
+    header:    Path = None   # sign-off header with models and strike model, in place of the corner's
 
     @property
     def vdd(self) -> float:
@@ -288,9 +289,13 @@ def _opening(title: str, netlist: Netlist, condition: Condition, state: State, e
     vdd = condition.vdd
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     first, last = when.edge - RAMP / 2, when.edge + RAMP / 2
-    lines = [f"* {title}", condition.corner.header().rstrip("\n")]
+    if condition.header is None:
+        lines = [f"* {title}", condition.corner.header().rstrip("\n")]
+        if strike:
+            lines += [f".param {name} = {value:g}" for name, value in condition.params]
+    else:
+        lines = [f"* {title}", f".include {condition.header}"]
     if strike:
-        lines += [f".param {name} = {value:g}" for name, value in condition.params]
         lines += [f".param strike_at = {when.strike * 1e-9:.9g}", f".include {STRIKE}"]
     lines += [f".include {netlist.path}", f".option cshunt={CSHUNT:g}", "",
               "VDD vdd  0 {vdd}", "VSS vss  0 0", "VSB setb 0 {vdd}",

@@ -69,7 +69,7 @@ The stick format and the template are described in `doc/template.rst`. All build
 
 ## 6. Benches and studies
 
-`signoff run` runs the specification's own benches. The set-input strike bench `python -m vaultflop.strike setb` strikes the set tree of vf_csr16 in front of one vf_dicedfs_1 at the six strike conditions. Until vf_dicedfs_1 is drawn it runs on the schematic.
+`signoff run` runs the specification's own benches. The set-input strike bench `python -m vaultflop.strike setb` strikes the set tree of vf_csr16 in front of one vf_dicedfs_1 at the six strike conditions. Until vf_dicedfs_1 is drawn it runs on the schematic. The edge bench `python -m vaultflop.strike edge` strikes the nets of the latch that closes at each clock edge, 0.60 and 0.55 ns before it, in the four states of Q and D, and likewise runs on the schematic. Each call of either bench runs the one condition that sign-off hands it.
 
 Two more sets of runs are made while designing and are not part of CI:
 
