@@ -503,7 +503,7 @@ oppose them instead, and dicedfs_edge still covers E1 and E2.
        and the budget document projects every strike stage from it and
        names the cuts that touch no specification row.
      - The sign-off run of strike_edge on two cores (the budget document,
-       sections 1 and 3).
+       sections 1 to 3).
 
 
 6. Review of the edge bench
@@ -528,8 +528,8 @@ findings are given below with their fixes.
      - Fix or reason for none
      - Covering test or run
    * - R29
-     - At the measured cost of about 1.3 s of one core for each strike, the
-       edge bench takes about 37 minutes on two cores, and the strike stages
+     - At the measured cost of about 1.2 s of one core for each strike, the
+       edge bench takes about 36 minutes on two cores, and the strike stages
        of the plan then exceed 60 minutes before any characterisation. The
        plan's total still counted the bench at 13 minutes.
      - high

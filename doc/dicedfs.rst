@@ -337,8 +337,9 @@ the eight storage nodes are judged 2.5 ns (strike_settle_ns) after the edge
 against the state that the edge should leave, as in the edge table, and
 edge_strike_upsets counts the strikes that leave any of them wrong or outside
 10 % of VDD of its rail. A strike whose net never crossed VDD/2 away from its
-level is counted apart. Most of these are the drain that pushes a net at an
-intermediate level further toward the rail that it is nearer.
+level is counted apart and not as a pass, and it still counts as an upset
+when it leaves a node wrong. Most of these are the drain that pushes a net at
+an intermediate level further toward the rail that it is nearer.
 
 The two times come from the edge table of the known-bad cell. Its narrowest
 window, a P+ strike on dp before the rising edge with Q = 0 and D = 0, runs
@@ -347,6 +348,22 @@ inside it, each 0.05 ns from an end, and inside every other window of that
 table at every condition. The table steps 0.2 ns, so a window narrower than
 that between two of its steps is not known, and the claim covers the windows
 that it lists.
+
+The table below gives the bench on this schematic in the CI run at commit
+7e26802. No strike left Q or a storage node wrong or unsettled at any
+condition. The strikes counted apart did not cross VDD/2, and the bench time
+of each call on one core is in the budget document, section 2.
+
+=========  =============  =======  =======  ===========  ======
+Condition  Corner         Strikes  Crossed  Not crossed  Upsets
+=========  =============  =======  =======  ===========  ======
+tt -40     tt_3p30V_27C   632      496      136          0
+tt 27      tt_3p30V_27C   560      496      64           0
+tt 125     tt_3p30V_27C   560      496      64           0
+ss -40     ss_3p00V_125C  632      496      136          0
+ss 27      ss_3p00V_125C  568      496      72           0
+ss 125     ss_3p00V_125C  560      496      64           0
+=========  =============  =======  =======  ===========  ======
 
 The bench was run outside CI on the known-bad cell with its own nets, 23 at
 each edge, at all six conditions, with the SIGNOFF variables set as sign-off

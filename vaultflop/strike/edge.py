@@ -374,6 +374,17 @@ class Levels:
         return [Strike(net, drain) for net in nets for drain in drains(self.level(net, offset), self.vdd)]
 
 
+def gather(pool, jobs: list) -> list:
+    """Results of (function, *arguments) jobs run in pool, in order, the rest cancelled on a failure."""
+    futures = [pool.submit(*job) for job in jobs]
+    try:
+        return [future.result() for future in futures]
+    except BaseException:
+        for future in futures:
+            future.cancel()
+        raise
+
+
 def batches(strikes: list, size=COPIES) -> list:
     return [strikes[index:index + size] for index in range(0, len(strikes), size)]
 

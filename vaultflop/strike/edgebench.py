@@ -234,16 +234,6 @@ def startup(netlist, condition, folder: Path) -> None:
     ngspice.run(folder, "startup.sp", text)
 
 
-def _gather(pool, jobs: list) -> list:
-    futures = [pool.submit(*job) for job in jobs]
-    try:
-        return [future.result() for future in futures]
-    except BaseException:
-        for future in futures:
-            future.cancel()
-        raise
-
-
 def scan(netlist, condition, nets: dict, folder: Path, jobs: int, times=TIMES, states=STATES) -> tuple:
     """Every strike of the nets of each edge at each time, in each state, and the run tally."""
     tally = Tally()
@@ -251,10 +241,10 @@ def scan(netlist, condition, nets: dict, folder: Path, jobs: int, times=TIMES, s
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         keys = [(edge_name, state) for edge_name in nets for state in states]
         _timed(tally, "start-up", 1, edge.STEP * 1e9, startup, netlist, condition, folder / "startup")
-        levels = _gather(pool, [(_timed, tally, "levels", 1, levels_stop, edge.run_levels, netlist, condition, state,
-                                 edge_name, nets[edge_name], folder / f"{edge_name}_{state.name}" / "levels",
-                                 min(times), max(times))
-                                for edge_name, state in keys])
+        levels = edge.gather(pool, [(_timed, tally, "levels", 1, levels_stop, edge.run_levels, netlist, condition,
+                                     state, edge_name, nets[edge_name],
+                                     folder / f"{edge_name}_{state.name}" / "levels", min(times), max(times))
+                                    for edge_name, state in keys])
 
         jobs_list, labels = [], []
         for (edge_name, state), found in zip(keys, levels):
@@ -263,11 +253,11 @@ def scan(netlist, condition, nets: dict, folder: Path, jobs: int, times=TIMES, s
                 stop = edge.timing(offset, condition.settle_ns).stop
                 for number, batch in enumerate(edge.batches(found.strikes(nets[edge_name], offset))):
                     run = folder / f"{edge_name}_{state.name}" / f"{offset:+.3f}ns_{number}"
-                    jobs_list.append((_timed, tally, "strikes", len(batch) + 1, stop, edge.run_strikes, netlist, condition,
-                                      state, edge_name, offset, batch, run))
+                    jobs_list.append((_timed, tally, "strikes", len(batch) + 1, stop, edge.run_strikes, netlist,
+                                      condition, state, edge_name, offset, batch, run))
                     labels.append((edge_name, state, offset))
         strikes = []
-        for (edge_name, state, offset), results in zip(labels, _gather(pool, jobs_list)):
+        for (edge_name, state, offset), results in zip(labels, edge.gather(pool, jobs_list)):
             tally.retried += results[0].retried if results else 0
             strikes += [Strike(edge_name, state, offset, result) for result in results]
     if not strikes:

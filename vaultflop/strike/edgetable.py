@@ -156,13 +156,7 @@ class Scan:
         self.strikes = 0
 
     def _gather(self, jobs: list) -> list:
-        futures = [self.pool.submit(*job) for job in jobs]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+        return edge.gather(self.pool, jobs)
 
     def _folder(self, condition, edge_name, state) -> Path:
         return self.runs / condition.folder / f"{edge_name}_{state.name}"
