@@ -342,6 +342,16 @@ def strike_deck(netlist: Netlist, condition: Condition, state: State, edge: str,
     return "\n".join(lines + _closing(when, files, max_step)), files, when
 
 
+def startup_deck(netlist: Netlist, condition: Condition) -> tuple:
+    """One unstruck copy that stops after its first step: model load and operating point."""
+    state, when = STATES[0], Timing(LEAD, LEAD, round(STEP * 1e9, 6))
+    lines = _opening(f"{CELL} start-up, {condition.label} C", netlist, condition, state, "rise", when,
+                     strike=False)
+    lines += _copy(0, state, "rise", condition.vdd)
+    files = [("startup.txt", [_column(0, "q")])]
+    return "\n".join(lines + _closing(when, files, MAX_STEP)), files, when
+
+
 def levels_deck(netlist: Netlist, condition: Condition, state: State, edge: str, nets,
                 earliest: float, latest: float, max_step: float = MAX_STEP) -> tuple:
     when = levels_timing(earliest, latest, condition.settle_ns)

@@ -16,8 +16,7 @@ from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import edge
 from vaultflop.strike.dicedfs_strike import CELL, PORTS, read_elements
 from vaultflop.strike.edge import EDGES, STATES, STORAGE
-from vaultflop.strike.environment import BenchError, variable
-from vaultflop.strike.setb import header_values, read_condition as read_signoff_condition
+from vaultflop.strike.environment import BenchError, read_condition as read_signoff_condition, variable
 
 ROOT      = Path(__file__).resolve().parents[2]
 WINDOWS   = ROOT / "doc" / "edge" / "vf_dicedfs_1_single_copy.csv"
@@ -161,9 +160,9 @@ def read_condition(environ) -> tuple:
     given = read_signoff_condition(environ)
     corner = Corner(given.corner, given.process, given.vdd, given.temp, variable(environ, "SIGNOFF_RES"),
                     variable(environ, "SIGNOFF_CAP"), variable(environ, "SIGNOFF_HBT"))
-    values = header_values(given.header)
-    params = tuple((name, values[name]) for name in edge.MODEL)
-    condition = edge.Condition(corner, params, given.settle * 1e9, given.header)
+    model = dict(given.model)
+    condition = edge.Condition(corner, tuple((name, model[name]) for name in edge.MODEL), given.settle * 1e9,
+                               given.header)
     return condition, edge.read_netlist(given.netlist), given.folder
 
 
@@ -226,11 +225,7 @@ def _timed(tally: Tally, kind: str, copies: int, stop_ns: float, function, *argu
 
 
 def startup(netlist, condition, folder: Path) -> None:
-    """One unstruck copy that stops after its first step: model load and operating point."""
-    state, when = STATES[0], edge.Timing(edge.LEAD, edge.LEAD, edge.STEP * 1e9)
-    lines = (edge._opening(f"{CELL} start-up, {condition.label} C", netlist, condition, state, "rise", when, False)
-             + edge._copy(0, state, "rise", condition.vdd))
-    text = "\n".join(lines + edge._closing(when, [("startup.txt", ["v(q0)"])], edge.MAX_STEP))
+    text, _, _ = edge.startup_deck(netlist, condition)
     ngspice.run(folder, "startup.sp", text)
 
 
@@ -258,7 +253,7 @@ def scan(netlist, condition, nets: dict, folder: Path, jobs: int, times=TIMES, s
                     labels.append((edge_name, state, offset))
         strikes = []
         for (edge_name, state, offset), results in zip(labels, edge.gather(pool, jobs_list)):
-            tally.retried += results[0].retried if results else 0
+            tally.retried += results[0].retried
             strikes += [Strike(edge_name, state, offset, result) for result in results]
     if not strikes:
         raise BenchError("no strike was simulated")
