@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from vaultflop.characterize.corners import read_corners
-from vaultflop.strike import benchtable, dicedfs_strike
+from vaultflop.strike import benchtable, dicedfs_strike, engine
 from vaultflop.strike.benchtable import TableError
 from vaultflop.strike.dicedfs_strike import BenchError, Strike, State
 
@@ -27,25 +27,37 @@ END    = dicedfs_strike.STRIKE_AT + 2.5e-9
 # Condition and netlist
 # ----------------------------------------------------------------------------
 
-def environment(tmp_path, **changes):
+def environment(tmp_path, settle="2.5", **changes):
+    """Variables and header as sign-off hands them to the bench at tt 27 C."""
+    corner = next(corner for corner in read_corners(LIMITS) if corner.name == TT)
+    params = next(entry["params"] for entry in tomllib.loads(LIMITS.read_text())["corner"] if entry["name"] == TT)
+    params = dict(params, strike_settle_ns=settle)
     header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    values = {"SIGNOFF_VDD": "3.3", "SIGNOFF_STRIKE_SETTLE_NS": "2.5", "SIGNOFF_HEADER": str(header),
-              "SIGNOFF_NETLIST": str(LATCH), "SIGNOFF_DIR": str(tmp_path / "run")}
+    header.write_text(f"* {TT}\n" + corner.header() +
+                      "".join(f".param {name}={value}\n" for name, value in params.items()))
+    values = {"SIGNOFF_CORNER": TT, "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
+              "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_RES": corner.res, "SIGNOFF_CAP": corner.cap,
+              "SIGNOFF_HBT": corner.hbt, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(LATCH),
+              "SIGNOFF_DIR": str(tmp_path / "run")}
+    values.update({f"SIGNOFF_{name.upper()}": str(value) for name, value in params.items()})
     values.update(changes)
     return {key: value for key, value in values.items() if value is not None}
 
 
 def test_condition_is_read(tmp_path):
-    condition = dicedfs_strike.read_condition(environment(tmp_path))
-    assert condition.vdd == 3.3
-    assert condition.settle == pytest.approx(2.5e-9)
+    given = dicedfs_strike.read_condition(environment(tmp_path))
+    condition = given.condition
+    assert condition.vdd == 3.3 and condition.temp == 27
+    assert condition.settle_ns == pytest.approx(2.5)
+    assert condition.header == (tmp_path / "header.spice").resolve()
+    assert given.netlist == LATCH.resolve() and given.folder == (tmp_path / "run").resolve()
 
 
 @pytest.mark.parametrize("name, value, message", [
     ("SIGNOFF_VDD", None, "SIGNOFF_VDD is not set"),
     ("SIGNOFF_VDD", "3.3V", "SIGNOFF_VDD is not a number"),
-    ("SIGNOFF_STRIKE_SETTLE_NS", "-1", "SIGNOFF_STRIKE_SETTLE_NS is not a positive number"),
+    ("SIGNOFF_VDD", "3.0", "SIGNOFF_HEADER gives vdd 3.3, SIGNOFF_VDD 3"),
+    ("SIGNOFF_HBT", None, "SIGNOFF_HBT is not set"),
     ("SIGNOFF_HEADER", "/nonexistent/header.spice", "SIGNOFF_HEADER names no file"),
     ("SIGNOFF_NETLIST", None, "SIGNOFF_NETLIST is not set"),
     ("SIGNOFF_DIR", "", "SIGNOFF_DIR is not set"),
@@ -53,6 +65,13 @@ def test_condition_is_read(tmp_path):
 def test_bad_condition_fails(tmp_path, name, value, message):
     with pytest.raises(BenchError, match=message):
         dicedfs_strike.read_condition(environment(tmp_path, **{name: value}))
+
+
+@pytest.mark.parametrize("settle, message", [("-1", "has strike_settle_ns = -1, not a positive number"),
+                                             ("none", "defines no numeric strike_settle_ns")])
+def test_bad_settle_time_in_the_header_fails(tmp_path, settle, message):
+    with pytest.raises(BenchError, match=message):
+        dicedfs_strike.read_condition(environment(tmp_path, settle=settle))
 
 
 def test_bad_condition_exits_nonzero(tmp_path, capsys):
@@ -198,28 +217,33 @@ def test_batches_keep_states_apart():
 # Strikes in ngspice on plain latches
 # ----------------------------------------------------------------------------
 
-def _header(tmp_path):
-    corner = {corner.name: corner for corner in read_corners(LIMITS)}[TT]
-    limits = tomllib.loads(LIMITS.read_text())
-    params = next(entry["params"] for entry in limits["corner"] if entry["name"] == TT)
-    path = tmp_path / "header.spice"
-    path.write_text(corner.header() + "".join(f".param {name}={value}\n" for name, value in params.items()))
-    return path, corner, params
+def test_deck_keeps_the_steps_and_options(tmp_path):
+    condition = dicedfs_strike.read_condition(environment(tmp_path)).condition
+    strikes = [Strike(State(q=0, clk=1), "mx2", "N+", VDD)]
+    deck = dicedfs_strike.strike_deck(condition, LATCH, strikes[0].state, strikes, engine.KIT)
+    lines = deck.text.splitlines()
+    assert [line for line in lines if line.startswith(("tran", "option", ".option"))] == [
+        "option numdgt=9", "tran 1e-12 2.7e-09 0 1e-11"]
+    mark = next(line for line in lines if line.startswith("VMARK"))
+    assert mark.startswith("VMARK mark 0 PWL(0 0 2e-10 0 2.02e-10 1 ") and mark.endswith(" 4e-10 0)")
+    assert lines.count(f".include {condition.header}") == 1 and ".param strike_at = 2e-10" in lines
+    assert deck.files == [("strike.txt", ["v(q0)", *(f"v(x0.{node})" for node in dicedfs_strike.STORAGE)])]
 
 
-def test_plain_latch_upsets_and_its_copy_node_recovers(tmp_path):
-    header, corner, params = _header(tmp_path)
-    condition = dicedfs_strike.Condition(corner.vdd, params["strike_settle_ns"] * 1e-9, header,
-                                         LATCH, tmp_path / "run")
-    strikes = dicedfs_strike.plan(condition, dicedfs_strike.read_nets(LATCH))
+@pytest.mark.parametrize("use", [engine.KIT, engine.PREPARED], ids=lambda use: use.name)
+def test_plain_latch_upsets_and_its_copy_node_recovers(tmp_path, use):
+    given = dicedfs_strike.read_condition(environment(tmp_path))
+    condition, folder = given.condition, given.folder
+    strikes = dicedfs_strike.plan(condition, LATCH, folder, dicedfs_strike.read_nets(LATCH), use)
     assert len(strikes) == 4 * 8
     chosen = [strike for strike in strikes if strike.state == State(q=0, clk=1) and strike.net in ("mx2", "mx4")]
     assert [(strike.net, strike.drain) for strike in chosen] == [("mx2", "N+"), ("mx4", "N+")]
 
-    results = dicedfs_strike.run_batch(condition, chosen[0].state, 0, chosen)
+    results = dicedfs_strike.run_batch(condition, LATCH, folder, chosen[0].state, 0, chosen, use)
     assert [dicedfs_strike.verdict(result) for result in results] == ["upset", "recovered"]
     assert set(results[0].upset) == {"mx1", "mx2", "mx3", "mx4"}
     assert results[0].lowest < -0.4
+    assert (folder / "q0_clk1_0" / engine.PREPARED_NAME).exists() == use.prepared
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from vaultflop.characterize.ngspice import SimulationError
-from vaultflop.strike import edge, edgetable
+from vaultflop.strike import edge, edgetable, engine
 from vaultflop.strike.edge import State, Strike
 from vaultflop.strike.environment import BenchError
 from vaultflop.strike.recovery import read_checksum
@@ -170,8 +170,8 @@ def deck_times(text):
 def test_strike_sits_at_edge_plus_offset(edge_name, offset):
     netlist = edge.read_netlist(KNOWN_BAD)
     condition = typical()
-    text, files, when = edge.strike_deck(netlist, condition, State(0, 0), edge_name, offset,
-                                         [Strike("db", "N+")])
+    deck = edge.strike_deck(netlist, condition, State(0, 0), edge_name, offset, [Strike("db", "N+")])
+    text, files = deck.text, deck.files
     strike, middle, rails, mark, stop = deck_times(text)
     assert strike - middle == pytest.approx(offset, abs=1e-9)
     assert min(strike, middle) == pytest.approx(edge.LEAD)
@@ -291,7 +291,8 @@ def write_wave(path, columns, rows):
 def test_missing_or_garbled_wave_fails(garble, tmp_path):
     netlist, condition, state = edge.read_netlist(KNOWN_BAD), typical(), State(0, 0)
     strikes = [Strike("db", "N+")]
-    _, files, when = edge.strike_deck(netlist, condition, state, "rise", -0.6, strikes)
+    deck = edge.strike_deck(netlist, condition, state, "rise", -0.6, strikes)
+    files, when = deck.files, deck.extra
     expected = edge.after(state, "rise")
     for name, columns in files:
         values = [VDD * expected.get(re.sub(r"v\(x\d+\.|v\(q\d+|\)", "", column) or "q", 1) for column in columns]
@@ -327,12 +328,13 @@ def fake_ngspice(monkeypatch, failures):
         if failures:
             raise SimulationError(f"{name}: {failures.pop(0)}")
         return ""
-    monkeypatch.setattr(edge.ngspice, "run", run)
+    monkeypatch.setattr(engine.ngspice, "run", run)
     return decks
 
 
 def make_deck(step):
-    return f"tran 1p 1n 0 {step:g}", [("wave.txt", [])], "when"
+    step = edge.MAX_STEP if step is None else step
+    return engine.Deck(f"tran 1p 1n 0 {step:g}", [("wave.txt", [])], (), engine.KIT, "when")
 
 
 def test_step_stop_runs_once_more_with_the_shorter_step(monkeypatch, tmp_path):
@@ -418,3 +420,29 @@ def test_known_bad_cell_loads_a_struck_data_copy_before_the_rising_edge(tmp_path
     after, = edge.run_strikes(netlist, condition, state, "rise", 0.2, [Strike("db", "N+")], tmp_path / "after")
     assert before.verdict == "wrong" and "q" in before.wrong and before.crossed
     assert after.verdict == "pass" and after.crossed
+
+
+# ----------------------------------------------------------------------------
+# Operating point shared by the copies
+# ----------------------------------------------------------------------------
+
+def test_point_names_follow_the_copy():
+    point = {"x0.mx1": 3.3, "x0.wm1_n1": 0.1, "q0": 0.0, "vdd": 3.3, "clk": 0.0}
+    assert edge._point_of(point, 3) == {"x3.mx1": 3.3, "x3.wm1_n1": 0.1, "q3": 0.0}
+
+
+def test_every_copy_starts_from_the_point():
+    point = {"x0.mx1": 0.0, "q0": 0.0}
+    text = edge.strike_deck(edge.read_netlist(KNOWN_BAD), typical(), State(0, 0), "rise", -0.6,
+                            [Strike("db", "N+"), Strike("mx2", "N+")], point=point).text
+    for copy in range(3):
+        assert f".nodeset v(x{copy}.mx1)=0 v(q{copy})=0" in text
+
+
+def test_point_of_each_stored_state_holds_it(tmp_path):
+    netlist, condition = edge.read_netlist(KNOWN_BAD), typical()
+    for state in (State(1, 0), State(0, 1)):
+        point = edge.operating_point(netlist, condition, state, "rise", tmp_path / state.name, engine.PREPARED)
+        for node, level in edge.before(state, "rise").items():
+            value = point["q0" if node == "q" else f"x0.{node}"]
+            assert abs(value - VDD * level) < 0.01 * VDD, node

@@ -60,7 +60,7 @@ def test_condition_reads_the_header(tmp_path):
     condition, netlist, folder = edgebench.read_condition(write_condition(tmp_path))
     assert condition.header == (tmp_path / "header.spice").resolve()
     assert condition.vdd == VDD and condition.corner.temp == 27 and condition.settle_ns == pytest.approx(2.5)
-    assert dict(condition.params)["strike_qmax_factor"] == 2
+    assert dict(condition.model)["strike_qmax_factor"] == 2
     assert netlist.path == SCHEMATIC.resolve() and folder == (tmp_path / "run").resolve()
 
 
@@ -91,7 +91,7 @@ def test_header_without_strike_model_fails(tmp_path):
 
 def test_deck_includes_the_header_once(tmp_path):
     condition, netlist, _ = edgebench.read_condition(write_condition(tmp_path))
-    text, _, _ = edge.strike_deck(netlist, condition, State(0, 0), "rise", -0.6, [Strike("d1", "N+")])
+    text = edge.strike_deck(netlist, condition, State(0, 0), "rise", -0.6, [Strike("d1", "N+")]).text
     assert text.count(f".include {condition.header}") == 1
     assert ".lib" not in text and ".param strike_let" not in text
     assert re.search(r"(?m)^\.param strike_at = 2e-10$", text)
@@ -412,6 +412,16 @@ def test_rate_takes_the_start_up_off_each_struck_transient():
     each, rate = tally.rate()
     assert each == 0.5
     assert rate == pytest.approx((4.0 + 2.8 - 2 * 0.5) / (8 * 3.4))
+
+
+def test_cost_of_a_strike_holds_every_run_of_the_call():
+    tally = edgebench.Tally()
+    tally.add("start-up", 1, 0.001, 0.5)
+    tally.add("levels", 1, 3.35, 0.9)
+    tally.add("strikes", 5, 3.4, 4.0)
+    assert tally.per_strike(4) == pytest.approx((0.5 + 0.9 + 4.0) / 4)
+    with pytest.raises(BenchError, match="no strike"):
+        tally.per_strike(0)
 
 
 @pytest.mark.parametrize("kind", ["start-up", "strikes"])

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vaultflop.strike import recovery
+from vaultflop.strike import engine, recovery
 from vaultflop.strike.recovery import Design, Glitch, RecoveryError, State
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -43,15 +43,29 @@ def typical(temp=27):
 # Hand check on a plain latch
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("use", [engine.KIT, engine.PREPARED], ids=lambda use: use.name)
 @pytest.mark.parametrize("state", LATCH_DESIGN.states, ids=lambda state: state.label)
-def test_latch_has_no_single_node_that_recovers(state, tmp_path):
+def test_latch_has_no_single_node_that_recovers(state, use, tmp_path):
     netlist = latch()
     recovery.check_design(netlist, LATCH_DESIGN)
     forcings = [{node: 1 - state.levels[node]} for node in LATCH_DESIGN.storage]
-    outcomes, _ = recovery.simulate(netlist, LATCH_DESIGN, typical(), state, forcings, tmp_path)
+    outcomes, _ = recovery.simulate(netlist, LATCH_DESIGN, typical(), state, forcings, tmp_path, use=use)
     assert [outcome.forcing for outcome in outcomes] == forcings
     assert not any(outcome.returned for outcome in outcomes)
     assert all(set(outcome.crossed) == {"x1", "x2"} for outcome in outcomes)
+    assert (tmp_path / engine.PREPARED_NAME).exists() == use.prepared
+
+
+def test_deck_keeps_the_time_base_and_options():
+    state = LATCH_DESIGN.states[1]
+    deck = recovery.deck(latch(), LATCH_DESIGN, typical(), state, [{"x1": 0}], ["x2"], engine.KIT)
+    lines = deck.text.splitlines()
+    assert [line for line in lines if line.startswith(("tran", "option", ".option"))] == [
+        "option numdgt=9", "option klu", "option rshunt=1e+15", "option itl1=1000", "tran 2e-11 5.1e-09 0 2e-11"]
+    assert "VFORCE force 0 PWL(0 0 0.095n 0 0.105n 1 2.595n 1 2.605n 0)" in lines
+    assert "BF1_0 x1.x1 vss I = v(force) * (v(x1.x1) - v(vss)) / 10" in lines
+    assert not any("strike.inc" in line or line.startswith(".param strike") for line in lines)
+    assert [name for name, _ in deck.files] == ["copy0.txt", "copy1.txt", "probes.txt"]
 
 
 # ----------------------------------------------------------------------------
@@ -110,6 +124,15 @@ def test_conditions_from_the_limits():
         assert condition.settle_ns == settle[condition.corner.name]
         assert condition.hold_ns == recovery.HOLD_NS[condition.corner.name, condition.corner.temp]
     assert {condition.corner.vdd for condition in conditions} == {3.0, 3.3}
+
+
+@pytest.mark.parametrize("hold, fails", [(0.0, True), (0.001, False)])
+def test_hold_just_past_zero(hold, fails):
+    if fails:
+        with pytest.raises(RecoveryError, match="positive hold"):
+            recovery.read_conditions(LIMITS, {(TT, 27): hold})
+    else:
+        assert recovery.read_conditions(LIMITS, {(TT, 27): hold})[0].release_ns == pytest.approx(0.101)
 
 
 def test_limits_without_window_fail(tmp_path):

@@ -13,10 +13,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vaultflop.characterize import ngspice
 from vaultflop.characterize.corners import read_corners
 from vaultflop.netlist.library import netlist_cell
-from vaultflop.strike import setb
+from vaultflop.strike import engine, setb
 from vaultflop.strike.setb import BenchError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -46,7 +45,8 @@ def write_condition(folder: Path) -> dict:
         shutil.copy(ROOT / "cells" / f"{cell}.spice", extracted)
     return {"SIGNOFF_CORNER": TT, "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
             "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_DIR": str(folder / "run"),
-            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "extracted": str(extracted)}
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_RES": corner.res,
+            "SIGNOFF_CAP": corner.cap, "SIGNOFF_HBT": corner.hbt, "extracted": str(extracted)}
 
 
 @pytest.fixture
@@ -56,16 +56,22 @@ def condition(tmp_path):
 
 def bench(variables, *arguments):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment.update({name: value for name, value in variables.items() if name.startswith("SIGNOFF_")})
+    environment.update({name: value for name, value in variables.items()
+                        if name.startswith(("SIGNOFF_", "VAULTFLOP_"))})
     return subprocess.run([sys.executable, "-m", "vaultflop.strike", *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
 def test_condition_reads(condition):
     read = setb.read_condition(condition)
-    assert (read.corner, read.process, read.vdd, read.temp) == (TT, "tt", VDD, 27.0)
-    assert read.settle == pytest.approx(2.5 * NS)
+    corner = read.condition.corner
+    assert (corner.name, corner.process, read.condition.vdd, read.condition.temp) == (TT, "tt", VDD, 27.0)
+    assert (corner.res, corner.cap, corner.hbt) == ("typ", "typ", "typ")
+    assert read.condition.settle_ns == pytest.approx(2.5)
+    assert read.condition.title == f"{TT} at 27 C"
+    assert read.folder == Path(condition["SIGNOFF_DIR"])
     netlists = setb.Netlists.find(read, Path(condition["extracted"]))
+    assert netlists.flop == Path(condition["SIGNOFF_NETLIST"])
     assert netlists.ports[setb.CELL] == ["Q", "D", "CLK", "SET_B", "VDD", "VSS"]
 
 
@@ -76,6 +82,8 @@ def test_condition_reads(condition):
     ({"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "SIGNOFF_NETLIST names no file"),
     ({"SIGNOFF_PROCESS": "nokit"}, "SIGNOFF_PROCESS 'nokit'"),
     ({"SIGNOFF_VDD": "3.0"}, "SIGNOFF_HEADER gives vdd 3.3, SIGNOFF_VDD 3"),
+    ({"SIGNOFF_HBT": None}, "SIGNOFF_HBT is not set"),
+    ({"VAULTFLOP_ENGINE": "noengine"}, "VAULTFLOP_ENGINE 'noengine' is not one of kit, prepared"),
 ])
 def test_bad_condition_fails(condition, change, message):
     for name, value in change.items():
@@ -115,7 +123,7 @@ def test_ports_follow_the_netlist_order(tmp_path):
     netlist.write_text("* extracted\n.subckt vf_inv_1 VDD VSS\n+ A Y\nX0 Y A VSS VSS sg13_hv_nmos\n.ends\n")
     ports = setb.subckt_ports(netlist, "vf_inv_1")
     line = setb.instance("x1", "vf_inv_1", ports, {"Y": "out", "A": "in", "VDD": "vdd", "VSS": "vss"})
-    assert line == "x1 vdd vss in out vf_inv_1\n"
+    assert line == "x1 vdd vss in out vf_inv_1"
 
 
 def test_unknown_bench_fails():
@@ -289,28 +297,76 @@ def test_bisection_lower_bound_that_sets_fails():
 
 
 # ----------------------------------------------------------------------------
+# Decks of each engine
+# ----------------------------------------------------------------------------
+
+def decks(condition, use):
+    read = setb.read_condition(condition)
+    netlists = setb.Netlists.find(read, Path(condition["extracted"]))
+    return (setb.strike_deck(read.condition, netlists, 0, 2e-15, use),
+            setb.pulse_deck(read.condition, netlists, 1 * NS, "pulse00.txt", use),
+            setb.pin_deck(read.condition, netlists, use))
+
+
+def test_kit_decks_keep_the_bench_options(condition):
+    strike, pulse, pin = decks(condition, engine.KIT)
+    for deck in (strike, pulse, pin):
+        assert deck.text.count(".options itl1=300") == 1
+        assert "option klu" not in deck.text and "save " not in deck.text
+    assert "tran 1e-12 2.7e-09 0 1e-11" in strike.text
+    assert "tran 1e-12 3.75e-09 0 1e-11" in pulse.text
+    assert "tran 1e-12 1.725e-09 0 1e-11" in pin.text
+    assert strike.text.count("strike_i(time - 2e-10, strike_qmax)") == len(setb.DRAINS)
+    assert "VMARK mark 0 PWL(0 0 2e-10 0 2.02e-10 1 " in strike.text and " 3e-10 0)" in strike.text
+    assert "strike_i(" not in pulse.text + pin.text
+
+
+def test_prepared_decks_save_what_they_write(condition):
+    strike, pulse, pin = decks(condition, engine.PREPARED)
+    assert "save v(setb) i(vsetb)\n" in pin.text
+    assert "wrdata pin.txt v(setb) i(vsetb)\n" in pin.text
+    assert len(strike.netlists) == 3 and len(pulse.netlists) == len(pin.netlists) == 1
+
+
+def test_pin_capacitance_is_the_same_on_both_engines(condition, tmp_path):
+    # The prepared engine saves only the written vectors, here a source current.
+    read = setb.read_condition(condition)
+    netlists = setb.Netlists.find(read, Path(condition["extracted"]))
+    kit = setb.pin_capacitance(read.condition, netlists, tmp_path / "kit", engine.KIT)
+    prepared = setb.pin_capacitance(read.condition, netlists, tmp_path / "prepared", engine.PREPARED)
+    assert (tmp_path / "prepared" / "pin" / engine.PREPARED_NAME).is_file()
+    assert 5e-15 < kit < 50e-15
+    assert prepared == pytest.approx(kit, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
 # Glitch width against ngspice's own measurement
 # ----------------------------------------------------------------------------
 # A vf_buf_4 holding its output high on a leaf load is struck at its output
 # drain, and the width that the bench reads from the waveform is compared with
 # a trig/targ measurement of the same run.
 
-def test_glitch_width_matches_ngspice_measure(condition, tmp_path):
+@pytest.mark.parametrize("use", [engine.KIT, engine.PREPARED], ids=lambda use: use.name)
+def test_glitch_width_matches_ngspice_measure(condition, tmp_path, use):
     read = setb.read_condition(condition)
     buffer = Path(condition["extracted"]) / "vf_buf_4.spice"
-    deck = (f"* glitch width of a struck vf_buf_4\n.include {read.header}\n.include {buffer}\n"
-            f".include {setb.STRIKE}\n"
-            "Vvdd vdd 0 {vdd}\nVvss vss 0 0\nVa a vss {vdd}\n"
-            "xbuf x a vdd vss vf_buf_4\nCload x vss 150f\n"
-            "Bstrike x vss I = strike_i(time - 0.1n, strike_qmax) * strike_clamp(v(vss) - v(x))\n"
-            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-            "tran 1p 2.5n 0 5p\n"
-            f"meas tran glitch trig v(x) val={LEVEL:g} fall=1 targ v(x) val={LEVEL:g} rise=1\n"
-            "print glitch\nwrdata wave.txt v(x)\n.endc\n.end\n")
+    options = engine.Options(step=1e-12, max_step=5e-12, klu=False)
+    files = [("wave.txt", ["v(x)"])]
+    lines = engine.opening("glitch width of a struck vf_buf_4", read.condition, [buffer], use, 0.1 * NS, options)
+    lines += ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0", "Va a vss {vdd}",
+              "xbuf x a vdd vss vf_buf_4", "Cload x vss 150f",
+              engine.strike_source("Bstrike", "x", "N+", "strike_at", "strike_qmax")]
+    closing = engine.closing(2.5 * NS, files, use, options)
+    end = closing.index(".endc")
+    closing[end:end] = [f"meas tran glitch trig v(x) val={LEVEL:g} fall=1 targ v(x) val={LEVEL:g} rise=1",
+                        "print glitch"]
+    deck = engine.Deck("\n".join(lines + closing), files, (buffer,), use)
+
     folder = tmp_path / "glitch"
-    log = ngspice.run(folder, "glitch.sp", deck)
+    _, path, _ = engine.run(folder, "glitch", lambda max_step: deck)
+    log = (folder / "glitch.out").read_text(encoding="utf-8")
     measured = float(re.search(r"^glitch\s*=\s*(\S+)", log, re.M).group(1))
-    wave = ngspice.read_columns(folder / "wave.txt", folder / "glitch.sp", ["v(x)"])
+    wave = engine.read(folder, files, str(path))[0]
     width = setb.low_width(wave["time"], wave["v(x)"], LEVEL)
     assert 0.2 * NS < measured < 2 * NS
     assert width == pytest.approx(measured, rel=0.002)

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vaultflop.characterize.corners import CornerError, read_corners
-from vaultflop.strike.dicedfs_strike import let_charge_fc
+from vaultflop.strike.engine import let_charge_fc
 
 GENERATOR = "vaultflop.strike.benchtable"
 ROOT      = Path(__file__).resolve().parents[2]

@@ -13,14 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from vaultflop.characterize import ngspice
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.netlist.spice import NetlistError, statements
-from vaultflop.strike.environment import BenchError, file, positive, variable
+from vaultflop.strike import engine
+from vaultflop.strike.engine import strike_source
+from vaultflop.strike.environment import BenchError, Condition, read_condition
 from vaultflop.strike.states import stored_levels
 
-ROOT    = Path(__file__).resolve().parents[2]
-STRIKE  = ROOT / "benches" / "strike.inc"
 CELL    = "vf_dicedfs_1"
 PORTS   = ("Q", "D", "CLK", "SET_B", "VDD", "VSS")
 STORAGE = tuple(f"{latch}{index}" for latch in ("mx", "sx") for index in range(1, 5))
@@ -34,14 +33,7 @@ FINE_SPAN = 200e-12
 BAND      = 0.1          # of vdd, about each rail
 COPIES    = 4            # strikes in one transient
 
-
-@dataclass(frozen=True)
-class Condition:
-    vdd:     float
-    settle:  float       # s after the strike
-    header:  Path
-    netlist: Path
-    folder:  Path
+OPTIONS   = engine.Options(step=STEP, max_step=MAX_STEP, klu=False)
 
 
 @dataclass(frozen=True)
@@ -79,20 +71,6 @@ class Result:
     highest: float
     upset:   tuple       # nodes on the wrong side of vdd/2 at the end
     loose:   tuple       # nodes on the right side but outside the band
-
-
-# ----------------------------------------------------------------------------
-# Condition from the environment
-# ----------------------------------------------------------------------------
-
-def read_condition(environ) -> Condition:
-    return Condition(
-        vdd=positive(environ, "SIGNOFF_VDD"),
-        settle=positive(environ, "SIGNOFF_STRIKE_SETTLE_NS") * 1e-9,
-        header=file(environ, "SIGNOFF_HEADER"),
-        netlist=file(environ, "SIGNOFF_NETLIST"),
-        folder=Path(variable(environ, "SIGNOFF_DIR")).resolve(),
-    )
 
 
 # ----------------------------------------------------------------------------
@@ -210,25 +188,6 @@ def judge(strike: Strike, times, waves: dict, net_wave, vdd: float, end: float) 
 # Decks
 # ----------------------------------------------------------------------------
 
-# benches/strike.inc: strike_qlet = strike_let * 10.35e-15 * strike_depth_um
-FC_PER_LET_UM = 10.35    # fC for each um of collection depth and each MeV cm2/mg of LET
-
-
-def let_charge_fc(params: dict) -> float:
-    """The LET charge strike_qlet of benches/strike.inc, in fC."""
-    return params["strike_let"] * FC_PER_LET_UM * params["strike_depth_um"]
-
-
-def strike_source(name: str, node: str, drain: str, at: str, charge: str) -> str:
-    """Current source of benches/strike.inc on node, starting at time at."""
-    pulse = f"strike_i(time - {at}, {charge})"
-    if drain == "N+":
-        return f"{name} {node} vss I = {pulse} * strike_clamp(v(vss) - v({node}))"
-    if drain == "P+":
-        return f"{name} vdd {node} I = {pulse} * strike_clamp(v({node}) - v(vdd))"
-    raise BenchError(f"drain {drain!r} is not N+ or P+")
-
-
 def _level(value: int) -> str:
     return "{vdd}" if value else "0"
 
@@ -243,40 +202,35 @@ def _copy(copy: int, d: str, clk: str, state: State) -> list:
     return [f"X{copy} q{copy} {d} {clk} setb vdd vss {CELL}", f".ic {initial}"]
 
 
-def _opening(title: str, condition: Condition, strike: bool) -> list:
-    lines = [f"* {title}", f".include {condition.header}"]
-    if strike:
-        lines += [f".include {STRIKE}", f".param strike_at = {STRIKE_AT:g}"]
-    lines += [f".include {condition.netlist}", "",
-              "VDD vdd  0 {vdd}", "VSS vss  0 0", "VSB setb 0 {vdd}"]
-    return lines
+def _opening(title: str, condition: Condition, netlist: Path, strike_at, use: engine.Engine) -> list:
+    lines = engine.opening(title, condition, [netlist], use, strike_at, OPTIONS)
+    return lines + ["", "VDD vdd  0 {vdd}", "VSS vss  0 0", "VSB setb 0 {vdd}"]
 
 
-def _closing(stop: float, wave: str, columns: list) -> list:
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-            f"tran {STEP:g} {stop:g} 0 {MAX_STEP:g}",
-            f"wrdata {wave} {' '.join(columns)}", ".endc", ".end", ""]
+def _deck(lines: list, stop: float, files: list, netlist: Path, use: engine.Engine) -> engine.Deck:
+    text = "\n".join(lines + engine.closing(stop, files, use, OPTIONS))
+    return engine.Deck(text, files, (netlist,), use)
 
 
-def levels_deck(condition: Condition, nets: list) -> tuple:
-    lines = _opening(f"{CELL} net levels in the four stored states", condition, strike=False)
+def levels_deck(condition: Condition, netlist: Path, nets: list, use: engine.Engine = None) -> engine.Deck:
+    use = use or engine.default()
+    lines = _opening(f"{CELL} net levels in the four stored states", condition, netlist, None, use)
     columns = []
     for copy, state in enumerate(STATES):
         lines += [f"VD{copy} d{copy} 0 {_level(state.d)}", f"VC{copy} clk{copy} 0 {_level(state.clk)}"]
         lines += _copy(copy, f"d{copy}", f"clk{copy}", state)
         columns += [_column(copy, node) for node in ["q", *nets]]
-    return "\n".join(lines + _closing(STRIKE_AT, "levels.txt", columns)), columns
+    return _deck(lines, STRIKE_AT, [("levels.txt", columns)], netlist, use)
 
 
-def strike_deck(condition: Condition, state: State, strikes: list) -> tuple:
-    lines = _opening(f"{CELL} strikes in state {state.label}", condition, strike=True)
+def strike_deck(condition: Condition, netlist: Path, state: State, strikes: list,
+                use: engine.Engine = None) -> engine.Deck:
+    use = use or engine.default()
+    lines = _opening(f"{CELL} strikes in state {state.label}", condition, netlist, STRIKE_AT, use)
     lines += [f"VD d 0 {_level(state.d)}", f"VC clk 0 {_level(state.clk)}"]
 
-    # The corners of this source are breakpoints, which hold the run to fine
-    # steps while the strike current is fast and let it take MAX_STEP after.
-    marks = [STRIKE_AT + index * FINE_STEP for index in range(round(FINE_SPAN / FINE_STEP) + 1)]
-    corners = " ".join(f"{mark:.6g} {index % 2}" for index, mark in enumerate(marks))
-    lines += [f"VMARK mark 0 PWL(0 0 {corners})", "RMARK mark 0 1k"]
+    # fine steps while the strike current is fast, MAX_STEP after
+    lines += engine.breakpoints(STRIKE_AT + mark for mark in engine.even_marks(FINE_STEP, FINE_SPAN))
     columns = []
     for copy, strike in enumerate(strikes):
         node = f"x{copy}.{strike.net}"
@@ -285,19 +239,22 @@ def strike_deck(condition: Condition, state: State, strikes: list) -> tuple:
         columns += [_column(copy, name) for name in ["q", *STORAGE]]
         if strike.net not in STORAGE:
             columns.append(_column(copy, strike.net))
-    stop = STRIKE_AT + condition.settle
-    return "\n".join(lines + _closing(stop, "strike.txt", columns)), columns
+    stop = STRIKE_AT + condition.settle_ns * 1e-9
+    return _deck(lines, stop, [("strike.txt", columns)], netlist, use)
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def plan(condition: Condition, nets: list) -> list:
-    deck, columns = levels_deck(condition, nets)
-    folder = condition.folder / "levels"
-    ngspice.run(folder, "levels.sp", deck)
-    waves = ngspice.read_columns(folder / "levels.txt", "levels.sp", columns)
+def _simulate(folder: Path, stem: str, deck: engine.Deck) -> dict:
+    _, path, _ = engine.run(folder, stem, lambda max_step: deck)
+    waves, = engine.read(folder, deck.files, str(path))
+    return waves
+
+
+def plan(condition: Condition, netlist: Path, folder: Path, nets: list, use: engine.Engine = None) -> list:
+    waves = _simulate(Path(folder) / "levels", "levels", levels_deck(condition, netlist, nets, use))
 
     strikes = []
     for copy, state in enumerate(STATES):
@@ -319,13 +276,12 @@ def batches(strikes: list) -> list:
     return result
 
 
-def run_batch(condition: Condition, state: State, number: int, strikes: list) -> list:
-    deck, columns = strike_deck(condition, state, strikes)
-    folder = condition.folder / f"{state.label}_{number}"
-    ngspice.run(folder, "strike.sp", deck)
-    waves = ngspice.read_columns(folder / "strike.txt", "strike.sp", columns)
+def run_batch(condition: Condition, netlist: Path, folder: Path, state: State, number: int, strikes: list,
+              use: engine.Engine = None) -> list:
+    deck = strike_deck(condition, netlist, state, strikes, use)
+    waves = _simulate(Path(folder) / f"{state.label}_{number}", "strike", deck)
     times = waves["time"]
-    end = STRIKE_AT + condition.settle
+    end = STRIKE_AT + condition.settle_ns * 1e-9
 
     results = []
     for copy, strike in enumerate(strikes):
@@ -373,12 +329,13 @@ def main(argv=None, environ=None) -> int:
 
     started = time.monotonic()
     try:
-        condition = read_condition(environ)
-        nets = read_nets(condition.netlist)
-        strikes = plan(condition, nets)
+        given = read_condition(environ)
+        condition, netlist, folder = given.condition, given.netlist, given.folder
+        nets = read_nets(netlist)
+        strikes = plan(condition, netlist, folder, nets)
         runs = batches(strikes)
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            jobs = [pool.submit(run_batch, condition, *run) for run in runs]
+            jobs = [pool.submit(run_batch, condition, netlist, folder, *run) for run in runs]
             try:
                 results = [result for job in jobs for result in job.result()]
             except BaseException:
@@ -389,7 +346,7 @@ def main(argv=None, environ=None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    write_detail(condition.folder / DETAIL, results)
+    write_detail(folder / DETAIL, results)
     print(f"{len(results)} strikes in {len(runs) + 1} ngspice runs, {time.monotonic() - started:.0f} s",
           file=sys.stderr)
     for name, value in figures(results).items():

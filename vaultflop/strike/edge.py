@@ -4,22 +4,21 @@
 
 import hashlib
 import math
-import tomllib
+import threading
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from vaultflop.characterize import ngspice
-from vaultflop.characterize.corners import Corner, CornerError, read_corners
-from vaultflop.strike.dicedfs_strike import CELL, STRIKE, drains, read_nets, strike_source
-from vaultflop.strike.environment import BenchError
+from vaultflop.strike import engine
+from vaultflop.strike.dicedfs_strike import CELL, drains, read_nets
+from vaultflop.strike.engine import strike_source, travel
+from vaultflop.strike.environment import MODEL, BenchError, Condition, read_limits
 from vaultflop.strike.states import STORAGE, latch_levels
 
 EDGES      = ("rise", "fall")
 BAND       = 0.1         # of VDD, about each rail
 RAMP       = 0.1         # ns, CLK from rail to rail, centred on the edge
-MODEL      = ("strike_let", "strike_depth_um", "strike_tr_ps", "strike_tf_ps", "strike_qmax_factor")
 CONDITIONS = tuple((corner, temp) for corner in ("tt_3p30V_27C", "ss_3p00V_125C") for temp in (-40, 27, 125))
 
 # The initial conditions give a DC solution, and no net of the levels runs
@@ -57,12 +56,7 @@ OP_ITERATIONS = 1000
 # to a transient (ss 125 C). Two to four ran fastest of one to eight.
 COPIES   = 4             # strikes in one transient
 
-
-def marks(tr: float) -> tuple:
-    """Breakpoints in s after the strike, for a rise time tr in s."""
-    rising = [index * tr / 20 for index in range(20)]
-    falling = [index * tr / 5 for index in range(5, 21)]
-    return tuple(rising + falling + [5 * tr, 10 * tr, 20 * tr])
+OPTIONS  = engine.Options(step=STEP, max_step=MAX_STEP, klu=True, itl1=OP_ITERATIONS, cshunt=CSHUNT)
 
 
 # ----------------------------------------------------------------------------
@@ -92,50 +86,8 @@ def check_nets(netlist: Netlist, nets) -> tuple:
     return nets
 
 
-@dataclass(frozen=True)
-class Condition:
-    corner:    Corner
-    params:    tuple     # strike model, (name, value)
-    settle_ns: float
-    header:    Path = None   # sign-off header with models and strike model, in place of the corner's
-
-    @property
-    def vdd(self) -> float:
-        return self.corner.vdd
-
-    @property
-    def label(self) -> str:
-        return f"{self.corner.process} {self.corner.temp:g}"
-
-    @property
-    def folder(self) -> str:
-        return f"{self.corner.process}_{self.corner.temp:g}C".replace("-", "m")
-
-
 def read_conditions(limits, chosen=CONDITIONS) -> list:
-    limits = Path(limits)
-    try:
-        corners = {corner.name: corner for corner in read_corners(limits)}
-    except CornerError as error:
-        raise BenchError(str(error)) from None
-    entries = tomllib.loads(limits.read_text(encoding="utf-8"))["corner"]
-    params = {entry.get("name"): entry.get("params") or {} for entry in entries}
-
-    conditions = []
-    for name, temp in chosen:
-        if name not in corners:
-            raise BenchError(f"{limits}: no corner {name}")
-        values = {}
-        for key in (*MODEL, "strike_settle_ns"):
-            try:
-                values[key] = float(params[name][key])
-            except (KeyError, TypeError, ValueError):
-                raise BenchError(f"{limits}: corner {name} has no usable {key}") from None
-            if not (math.isfinite(values[key]) and values[key] > 0):
-                raise BenchError(f"{limits}: corner {name} has {key} = {values[key]:g}, not a positive number")
-        settle = values.pop("strike_settle_ns")
-        conditions.append(Condition(replace(corners[name], temp=float(temp)), tuple(values.items()), settle))
-    return conditions
+    return read_limits(limits, chosen)
 
 
 # ----------------------------------------------------------------------------
@@ -245,19 +197,6 @@ def judge(times, waves: dict, expected: dict, vdd: float, end: float, where: str
     return verdict, tuple(wrong), tuple(loose)
 
 
-def travel(times, wave, strike: float, vdd: float) -> tuple:
-    """Start, lowest and highest of a struck net from the strike (s) on, and whether it crossed VDD/2."""
-    times, wave = np.asarray(times), np.asarray(wave)
-    if times[0] > strike or times[-1] <= strike:
-        raise BenchError(f"waveform from {times[0]:.4g} s to {times[-1]:.4g} s does not hold the strike "
-                         f"at {strike:.4g} s")
-    start = float(np.interp(strike, times, wave))
-    samples = np.append(wave[times > strike], start)
-    lowest, highest = float(samples.min()), float(samples.max())
-    crossed = lowest < vdd / 2 if start > vdd / 2 else highest > vdd / 2
-    return start, lowest, highest, crossed
-
-
 def check_unstruck(times, waves: dict, state: State, edge: str, when: Timing, vdd: float, where: str) -> None:
     """The copy holds its stored state up to the edge and ends in the state that the edge leaves."""
     times = np.asarray(times)
@@ -285,26 +224,17 @@ def _column(copy: int, node: str) -> str:
 
 
 def _opening(title: str, netlist: Netlist, condition: Condition, state: State, edge: str,
-             when: Timing, strike: bool) -> list:
+             when: Timing, strike: bool, use: engine.Engine) -> list:
     vdd = condition.vdd
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     first, last = when.edge - RAMP / 2, when.edge + RAMP / 2
-    if condition.header is None:
-        lines = [f"* {title}", condition.corner.header().rstrip("\n")]
-        if strike:
-            lines += [f".param {name} = {value:g}" for name, value in condition.params]
-    else:
-        lines = [f"* {title}", f".include {condition.header}"]
-    if strike:
-        lines += [f".param strike_at = {when.strike * 1e-9:.9g}", f".include {STRIKE}"]
-    lines += [f".include {netlist.path}", f".option cshunt={CSHUNT:g}", "",
-              "VDD vdd  0 {vdd}", "VSS vss  0 0", "VSB setb 0 {vdd}",
+    lines = engine.opening(title, condition, [netlist.path], use, when.strike * 1e-9 if strike else None, OPTIONS)
+    lines += ["", "VDD vdd  0 {vdd}", "VSS vss  0 0", "VSB setb 0 {vdd}",
               f"VD  d    0 {vdd * state.d:g}",
               f"VC  clk  0 PWL(0 {low:g} {first:.6g}n {low:g} {last:.6g}n {high:g})"]
     if strike:
-        tr = dict(condition.params)["strike_tr_ps"] * 1e-12
-        corners = " ".join(f"{when.strike * 1e-9 + mark:.9g} {index % 2}" for index, mark in enumerate(marks(tr)))
-        lines += [f"VMARK mark 0 PWL(0 0 {corners})", "RMARK mark 0 1k"]
+        tr = dict(condition.model)["strike_tr_ps"] * 1e-12
+        lines += engine.breakpoints(when.strike * 1e-9 + mark for mark in engine.rise_marks(tr))
     return lines
 
 
@@ -314,24 +244,36 @@ def _copy(copy: int, state: State, edge: str, vdd: float) -> list:
     return [f"X{copy} q{copy} d clk setb vdd vss {CELL}", f".ic {initial}"]
 
 
-def _closing(when: Timing, files: list, max_step: float) -> list:
-    # one thread and KLU in every run
-    lines = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             "option klu", f"option itl1={OP_ITERATIONS}", f"tran {STEP:g} {when.stop * 1e-9:.9g} 0 {max_step:g}"]
-    lines += [f"wrdata {name} {' '.join(columns)}" for name, columns in files]
-    return lines + [".endc", ".end", ""]
+def _deck(lines: list, netlist: Netlist, when: Timing, files: list, use: engine.Engine, max_step) -> engine.Deck:
+    text = "\n".join(lines + engine.closing(when.stop * 1e-9, files, use, OPTIONS, max_step))
+    return engine.Deck(text, files, (netlist.path,), use, when)
+
+
+def _point_of(point: dict, copy: int) -> dict:
+    """Node voltages of copy 0 renamed for another copy, without the shared nets."""
+    found = {}
+    for node, value in point.items():
+        if node.startswith("x0."):
+            found[f"x{copy}.{node[3:]}"] = value
+        elif node == "q0":
+            found[f"q{copy}"] = value
+    return found
 
 
 def strike_deck(netlist: Netlist, condition: Condition, state: State, edge: str, offset: float,
-                strikes: list, max_step: float = MAX_STEP) -> tuple:
-    """Deck of copy 0 unstruck and one copy for each strike, with the files it writes."""
+                strikes: list, max_step=None, use: engine.Engine = None, point: dict = None) -> engine.Deck:
+    """Deck of copy 0 unstruck and one copy for each strike, with the files it writes. A point
+    from point_deck starts every copy's operating point from that of one unstruck copy."""
+    use = use or engine.default()
     when = timing(offset, condition.settle_ns)
     vdd = condition.vdd
     lines = _opening(f"{CELL} strikes at {offset:+.6g} ns from the {edge} edge, {state.label}, {condition.label} C",
-                     netlist, condition, state, edge, when, strike=True)
+                     netlist, condition, state, edge, when, True, use)
     files = []
     for copy, strike in enumerate([None, *strikes]):
         lines += _copy(copy, state, edge, vdd)
+        if point:
+            lines += engine.nodesets(_point_of(point, copy))
         nodes = ["q", *STORAGE]
         if strike is not None:
             node = f"x{copy}.{strike.net}"
@@ -339,28 +281,45 @@ def strike_deck(netlist: Netlist, condition: Condition, state: State, edge: str,
             if strike.net not in STORAGE:
                 nodes.append(strike.net)
         files.append((f"copy{copy}.txt", [_column(copy, node) for node in nodes]))
-    return "\n".join(lines + _closing(when, files, max_step)), files, when
+    return _deck(lines, netlist, when, files, use, max_step)
 
 
-def startup_deck(netlist: Netlist, condition: Condition) -> tuple:
+def startup_deck(netlist: Netlist, condition: Condition, use: engine.Engine = None) -> engine.Deck:
     """One unstruck copy that stops after its first step: model load and operating point."""
+    use = use or engine.default()
     state, when = STATES[0], Timing(LEAD, LEAD, round(STEP * 1e9, 6))
-    lines = _opening(f"{CELL} start-up, {condition.label} C", netlist, condition, state, "rise", when,
-                     strike=False)
+    lines = _opening(f"{CELL} start-up, {condition.label} C", netlist, condition, state, "rise", when, False, use)
     lines += _copy(0, state, "rise", condition.vdd)
     files = [("startup.txt", [_column(0, "q")])]
-    return "\n".join(lines + _closing(when, files, MAX_STEP)), files, when
+    return _deck(lines, netlist, when, files, use, None)
+
+
+def point_deck(netlist: Netlist, condition: Condition, state: State, edge: str,
+               use: engine.Engine = None) -> engine.Deck:
+    """Operating point of one unstruck copy, which every copy of a struck transient shares at t = 0."""
+    use = use or engine.default()
+    when = Timing(LEAD, LEAD, LEAD)
+    lines = _opening(f"{CELL} operating point before the {edge} edge, {state.label}, {condition.label} C",
+                     netlist, condition, state, edge, when, False, use)
+    lines += _copy(0, state, edge, condition.vdd)
+
+    # An operating point ignores .ic, so the stored state is a nodeset too.
+    stored = before(state, edge)
+    lines += engine.nodesets({f"x0.{node}": condition.vdd * stored[node] for node in STORAGE})
+    text = "\n".join(lines + engine.point_closing(use, OPTIONS))
+    return engine.Deck(text, [], (netlist.path,), use)
 
 
 def levels_deck(netlist: Netlist, condition: Condition, state: State, edge: str, nets,
-                earliest: float, latest: float, max_step: float = MAX_STEP) -> tuple:
+                earliest: float, latest: float, max_step=None, use: engine.Engine = None) -> engine.Deck:
+    use = use or engine.default()
     when = levels_timing(earliest, latest, condition.settle_ns)
     lines = _opening(f"{CELL} net levels across the {edge} edge, {state.label}, {condition.label} C",
-                     netlist, condition, state, edge, when, strike=False)
+                     netlist, condition, state, edge, when, False, use)
     lines += _copy(0, state, edge, condition.vdd)
     nodes = ["q", *STORAGE, *(net for net in nets if net not in STORAGE)]
     files = [("levels.txt", [_column(0, node) for node in nodes])]
-    return "\n".join(lines + _closing(when, files, max_step)), files, when
+    return _deck(lines, netlist, when, files, use, max_step)
 
 
 # ----------------------------------------------------------------------------
@@ -405,30 +364,17 @@ def _nodes(wave: dict, copy: int, nodes) -> dict:
 
 def simulate(folder: Path, stem: str, make) -> tuple:
     """Run the deck that make(max_step) writes, once more with RETRY_STEP after a step stop."""
-    text, files, when = make(MAX_STEP)
-    for name, _ in files:
-        (folder / name).unlink(missing_ok=True)
-    try:
-        ngspice.run(folder, f"{stem}.sp", text)
-        return files, when, folder / f"{stem}.sp", False
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    text, files, when = make(RETRY_STEP)
-    for name, _ in files:
-        (folder / name).unlink(missing_ok=True)
-    ngspice.run(folder, f"{stem}_retry.sp", text)
-    return files, when, folder / f"{stem}_retry.sp", True
+    deck, path, retried = engine.run(folder, stem, make, RETRY_STEP)
+    return deck.files, deck.extra, path, retried
 
 
 def run_levels(netlist: Netlist, condition: Condition, state: State, edge: str, nets, folder,
-               earliest: float, latest: float) -> Levels:
+               earliest: float, latest: float, use: engine.Engine = None) -> Levels:
     folder = Path(folder)
     files, when, deck, retried = simulate(folder, "levels", lambda step: levels_deck(
-        netlist, condition, state, edge, nets, earliest, latest, step))
-    (name, columns), = files
+        netlist, condition, state, edge, nets, earliest, latest, step, use))
     where = str(deck)
-    wave = ngspice.read_columns(folder / name, where, columns)
+    wave, = engine.read(folder, files, where)
     check_unstruck(wave["time"], _nodes(wave, 0, ["q", *STORAGE]), state, edge, when, condition.vdd, where)
     return Levels(wave["time"] * 1e9 - when.edge, _nodes(wave, 0, nets), condition.vdd, retried)
 
@@ -442,7 +388,7 @@ def read_results(folder, files: list, strikes: list, condition: Condition, state
     vdd = condition.vdd
     expected = after(state, edge)
     end = when.stop * 1e-9
-    waves = [ngspice.read_columns(folder / name, where, columns) for name, columns in files]
+    waves = engine.read(folder, files, where)
     check_unstruck(waves[0]["time"], _nodes(waves[0], 0, expected), state, edge, when, vdd, where)
 
     results = []
@@ -455,11 +401,34 @@ def read_results(folder, files: list, strikes: list, condition: Condition, state
     return results
 
 
+_POINTS = {}
+_POINTS_LOCK = threading.Lock()
+
+
+def operating_point(netlist: Netlist, condition: Condition, state: State, edge: str, folder,
+                    use: engine.Engine) -> dict:
+    """Operating point of one unstruck copy, run once for each netlist, condition, state and edge."""
+    key = (netlist.path, netlist.sha256, condition, state, edge, use)
+    with _POINTS_LOCK:
+        entry = _POINTS.setdefault(key, [threading.Lock(), None])
+    with entry[0]:
+        if entry[1] is None:
+            entry[1] = engine.operating_point(folder, "point", point_deck(netlist, condition, state, edge, use))
+        return entry[1]
+
+
 def run_strikes(netlist: Netlist, condition: Condition, state: State, edge: str, offset: float,
-                strikes: list, folder) -> list:
+                strikes: list, folder, use: engine.Engine = None) -> list:
     """Results of strikes that share one transient, in the order given."""
     folder = Path(folder)
+    use = use or engine.default()
+
+    # The prepared engine starts the operating point from that of one copy,
+    # which cut it from about 128 Newton iterations to 10 at tt and 27 C.
+    point = None
+    if use.lean:
+        point = operating_point(netlist, condition, state, edge, folder.parent / f"point_{edge}_{state.name}", use)
     files, when, deck, retried = simulate(folder, "edge", lambda step: strike_deck(
-        netlist, condition, state, edge, offset, strikes, step))
+        netlist, condition, state, edge, offset, strikes, step, use, point))
     results = read_results(folder, files, strikes, condition, state, edge, when, str(deck))
     return [replace(result, retried=retried) for result in results]

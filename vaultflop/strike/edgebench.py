@@ -10,13 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from vaultflop.characterize import ngspice
-from vaultflop.characterize.corners import Corner
 from vaultflop.characterize.ngspice import SimulationError
-from vaultflop.strike import edge
+from vaultflop.strike import edge, engine
 from vaultflop.strike.dicedfs_strike import CELL, PORTS, read_elements
 from vaultflop.strike.edge import EDGES, STATES, STORAGE
-from vaultflop.strike.environment import BenchError, read_condition as read_signoff_condition, variable
+from vaultflop.strike.environment import BenchError, read_condition as read_signoff_condition
 
 ROOT      = Path(__file__).resolve().parents[2]
 WINDOWS   = ROOT / "doc" / "edge" / "vf_dicedfs_1_single_copy.csv"
@@ -158,12 +156,7 @@ def check_times(windows, times=TIMES, least=LEAST) -> None:
 def read_condition(environ) -> tuple:
     """The edge condition, its netlist and its run folder."""
     given = read_signoff_condition(environ)
-    corner = Corner(given.corner, given.process, given.vdd, given.temp, variable(environ, "SIGNOFF_RES"),
-                    variable(environ, "SIGNOFF_CAP"), variable(environ, "SIGNOFF_HBT"))
-    model = dict(given.model)
-    condition = edge.Condition(corner, tuple((name, model[name]) for name in edge.MODEL), given.settle * 1e9,
-                               given.header)
-    return condition, edge.read_netlist(given.netlist), given.folder
+    return given.condition, edge.read_netlist(given.netlist), given.folder
 
 
 # ----------------------------------------------------------------------------
@@ -208,6 +201,12 @@ class Tally:
             runs.copy_ns += copies * stop_ns
             runs.seconds += seconds
 
+    def per_strike(self, strikes: int) -> float:
+        """ngspice time of every run of the call, for each strike."""
+        if strikes < 1:
+            raise BenchError("no strike was simulated")
+        return sum(runs.seconds for runs in self.kinds.values()) / strikes
+
     def rate(self) -> tuple:
         """Start-up of one transient and s for each simulated ns of one struck copy."""
         startup, strikes = self.kinds["start-up"], self.kinds["strikes"]
@@ -225,8 +224,7 @@ def _timed(tally: Tally, kind: str, copies: int, stop_ns: float, function, *argu
 
 
 def startup(netlist, condition, folder: Path) -> None:
-    text, _, _ = edge.startup_deck(netlist, condition)
-    ngspice.run(folder, "startup.sp", text)
+    engine.run(folder, "startup", lambda step: edge.startup_deck(netlist, condition))
 
 
 def scan(netlist, condition, nets: dict, folder: Path, jobs: int, times=TIMES, states=STATES) -> tuple:
@@ -344,6 +342,8 @@ def main(environ, jobs: int, subset=None) -> int:
         print(f"strike_edge: {kind} {runs.transients} transients, {runs.copies} copies, {runs.copy_ns:.1f} copy-ns, "
               f"{runs.seconds:.1f} s of ngspice", file=sys.stderr)
     print(f"strike_edge: start-up {each:.3f} s a transient, {rate:.4f} s a copy-ns after it", file=sys.stderr)
+    print(f"strike_edge: {tally.per_strike(len(strikes)):.3f} s of ngspice a strike with its start-up and "
+          f"levels runs, {engine.default().name} engine", file=sys.stderr)
     print(f"strike_edge: {len(strikes)} strikes, {tally.retried} transients retried, {jobs} workers, "
           f"{time.monotonic() - started:.1f} s in all", file=sys.stderr)
     return 0

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import edge
-from vaultflop.strike.dicedfs_strike import let_charge_fc
+from vaultflop.strike.engine import let_charge_fc
 from vaultflop.strike.edge import CELL, EDGES, STATES, State, Strike
 from vaultflop.strike.environment import BenchError
 from vaultflop.strike.recovery import rst_table
@@ -290,7 +290,7 @@ def summary(table: Scan) -> list:
 
 
 def _model(conditions) -> str:
-    params = {condition.params for condition in conditions}
+    params = {condition.model for condition in conditions}
     if len(params) != 1:
         raise BenchError("the strike model differs between the conditions of one table")
     values = dict(params.pop())

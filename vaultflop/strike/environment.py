@@ -3,12 +3,13 @@
 # ============================================================================
 
 import re
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from vaultflop.characterize.corners import PROCESSES
+from vaultflop.characterize.corners import PROCESSES, Corner, CornerError, read_corners
 
 
 class BenchError(RuntimeError):
@@ -48,28 +49,84 @@ def file(environ, name) -> Path:
 
 
 # ----------------------------------------------------------------------------
-# Condition from the environment
+# Strike condition
 # ----------------------------------------------------------------------------
 
-HEADER_PARAMS = ("vdd", "strike_let", "strike_depth_um", "strike_tr_ps", "strike_tf_ps",
-                 "strike_qmax_factor", "strike_settle_ns")
+MODEL = ("strike_let", "strike_depth_um", "strike_tr_ps", "strike_tf_ps", "strike_qmax_factor")
 
 
 @dataclass(frozen=True)
 class Condition:
-    corner:  str
-    process: str
-    vdd:     float
-    temp:    float
-    folder:  Path
-    header:  Path
-    netlist: Path
-    settle:  float        # s after the strike
-    model:   tuple        # strike model of the header, (name, value)
+    corner:    Corner
+    model:     tuple      # strike model, (name, value)
+    settle_ns: float
+    header:    Path = None    # sign-off header with models and strike model, in place of the corner's
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    @property
+    def temp(self) -> float:
+        return self.corner.temp
 
     @property
     def label(self) -> str:
-        return f"{self.corner} at {self.temp:g} C"
+        return f"{self.corner.process} {self.corner.temp:g}"
+
+    @property
+    def title(self) -> str:
+        return f"{self.corner.name} at {self.corner.temp:g} C"
+
+    @property
+    def folder(self) -> str:
+        return f"{self.corner.process}_{self.corner.temp:g}C".replace("-", "m")
+
+
+def _model(values: dict, where: str) -> tuple:
+    model = []
+    for name in (*MODEL, "strike_settle_ns"):
+        try:
+            value = float(values[name])
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"{where} has no usable {name}") from None
+        if not (np.isfinite(value) and value > 0):
+            raise BenchError(f"{where} has {name} = {value:g}, not a positive number")
+        model.append((name, value))
+    return tuple(model)
+
+
+def read_limits(limits, chosen) -> list:
+    """Conditions of (corner name, temperature) pairs from the corners of a limits file."""
+    limits = Path(limits)
+    try:
+        corners = {corner.name: corner for corner in read_corners(limits)}
+    except CornerError as error:
+        raise BenchError(str(error)) from None
+    entries = tomllib.loads(limits.read_text(encoding="utf-8"))["corner"]
+    params = {entry.get("name"): entry.get("params") or {} for entry in entries}
+
+    conditions = []
+    for name, temp in chosen:
+        if name not in corners:
+            raise BenchError(f"{limits}: no corner {name}")
+        model = _model(params[name], f"{limits}: corner {name}")
+        conditions.append(Condition(replace(corners[name], temp=float(temp)), model[:-1], model[-1][1]))
+    return conditions
+
+
+# ----------------------------------------------------------------------------
+# Condition from the sign-off environment
+# ----------------------------------------------------------------------------
+
+HEADER_PARAMS = ("vdd", *MODEL, "strike_settle_ns")
+
+
+@dataclass(frozen=True)
+class Signoff:
+    condition: Condition
+    netlist:   Path
+    folder:    Path
 
 
 def header_values(path: Path) -> dict:
@@ -91,7 +148,7 @@ def header_values(path: Path) -> dict:
     return values
 
 
-def read_condition(environ) -> Condition:
+def read_condition(environ) -> Signoff:
     corner = variable(environ, "SIGNOFF_CORNER")
     process = variable(environ, "SIGNOFF_PROCESS")
     if process not in PROCESSES:
@@ -103,6 +160,7 @@ def read_condition(environ) -> Condition:
     folder = Path(variable(environ, "SIGNOFF_DIR")).resolve()
     header = file(environ, "SIGNOFF_HEADER")
     netlist = file(environ, "SIGNOFF_NETLIST")
+    sections = [variable(environ, f"SIGNOFF_{name}") for name in ("RES", "CAP", "HBT")]
 
     # The decks take vdd and the strike model from the header, and the
     # thresholds here come from the environment, so the two must agree.
@@ -116,8 +174,6 @@ def read_condition(environ) -> Condition:
         raise BenchError(f"SIGNOFF_HEADER gives vdd {values['vdd']:g}, SIGNOFF_VDD {vdd:g}")
     if abs(values["temp"] - temp) > 1e-9:
         raise BenchError(f"SIGNOFF_HEADER gives .temp {values['temp']:g}, SIGNOFF_TEMP {temp:g}")
-    settle = values["strike_settle_ns"] * 1e-9
-    if settle <= 0:
-        raise BenchError(f"SIGNOFF_HEADER gives strike_settle_ns {values['strike_settle_ns']:g}")
-    model = tuple((name, values[name]) for name in HEADER_PARAMS if name.startswith("strike_"))
-    return Condition(corner, process, vdd, temp, folder, header, netlist, settle, model)
+    model = _model(values, f"SIGNOFF_HEADER {header}")
+    condition = Condition(Corner(corner, process, vdd, temp, *sections), model[:-1], model[-1][1], header)
+    return Signoff(condition, netlist, folder)

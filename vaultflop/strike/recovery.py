@@ -11,16 +11,16 @@ import shlex
 import sys
 import textwrap
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from vaultflop.characterize import ngspice
-from vaultflop.characterize.corners import Corner, CornerError, read_corners
+from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.netlist.spice import NetlistError, canonical, statements
+from vaultflop.strike import engine, environment
+from vaultflop.strike.environment import BenchError, read_limits
 from vaultflop.strike.states import stored_levels
 
 GENERATOR = "vaultflop.strike.recovery"
@@ -64,6 +64,15 @@ BAND        = 0.1        # of VDD, about each rail
 # Newton steps than the default 100 (158 for 65 copies at tt and 27 C), and
 # gmin stepping fails after them.
 OP_ITERATIONS = 1000
+
+# KLU, because the factor time of Sparse 1.3 grows faster than the number
+# of copies. Both gave final voltages within 0.1 uV on 16 copies. KLU
+# found the operating point of the cell with C-element slave writers
+# singular until gmin stepping, and a shunt of 1e15 ohm on every node
+# avoids that. With it the final voltages of 65 copies were within 1 uV of
+# Sparse's, in a sixth of the time.
+OPTIONS = engine.Options(step=STEP_NS * 1e-9, max_step=STEP_NS * 1e-9, klu=True, rshunt=1e15,
+                         itl1=OP_ITERATIONS)
 
 STORAGE = tuple(f"{latch}{index}" for latch in ("mx", "sx") for index in range(1, 5))
 CLOCK   = "CLK"
@@ -202,18 +211,8 @@ def driver_nets(netlist: Netlist, design: Design) -> list:
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Condition:
-    corner:    Corner
-    hold_ns:   float
-    settle_ns: float
-
-    @property
-    def label(self) -> str:
-        return f"{self.corner.process} {self.corner.temp:g}"
-
-    @property
-    def folder(self) -> str:
-        return f"{self.corner.process}_{self.corner.temp:g}C".replace("-", "m")
+class Condition(environment.Condition):
+    hold_ns: float = field(kw_only=True)
 
     @property
     def release_ns(self) -> float:
@@ -226,25 +225,16 @@ class Condition:
 
 def read_conditions(limits, holds=None) -> list:
     holds = HOLD_NS if holds is None else holds
-    limits = Path(limits)
     try:
-        corners = {corner.name: corner for corner in read_corners(limits)}
-        entries = tomllib.loads(limits.read_text(encoding="utf-8"))["corner"]
-    except CornerError as error:
+        found = read_limits(limits, list(holds))
+    except BenchError as error:
         raise RecoveryError(str(error)) from None
-    params = {entry.get("name"): entry.get("params") or {} for entry in entries}
 
     conditions = []
-    for (name, temp), hold in holds.items():
-        if name not in corners:
-            raise RecoveryError(f"{limits}: no corner {name}")
-        try:
-            settle = float(params[name]["strike_settle_ns"])
-        except (KeyError, TypeError, ValueError):
-            raise RecoveryError(f"{limits}: corner {name} has no usable strike_settle_ns") from None
-        if not (settle > 0 and hold > 0):
-            raise RecoveryError(f"{limits}: corner {name} at {temp} C needs a positive hold and window")
-        conditions.append(Condition(replace(corners[name], temp=float(temp)), float(hold), settle))
+    for condition, ((name, temp), hold) in zip(found, holds.items()):
+        if not hold > 0:
+            raise RecoveryError(f"{limits}: corner {name} at {temp} C needs a positive hold")
+        conditions.append(Condition(condition.corner, condition.model, condition.settle_ns, hold_ns=float(hold)))
     return conditions
 
 
@@ -306,52 +296,40 @@ def _outer(netlist: Netlist, state: State, copy: int, port: str) -> str:
 
 
 def deck(netlist: Netlist, design: Design, condition: Condition, state: State,
-         forcings: list, probes=()) -> str:
+         forcings: list, probes=(), use: engine.Engine = None) -> engine.Deck:
+    use = use or engine.default()
     check_design(netlist, design)
     for forcing in forcings:
         check_names(netlist, forcing, "forced net")
     check_names(netlist, probes, "probed net")
     copies = [{}, *forcings]
-    corner = condition.corner
     start, release = FORCE_AT_NS, condition.release_ns
     half = EDGE_NS / 2
 
-    lines = [f"* {GENERATOR}: {netlist.cell} in {state.label} at {condition.label} C\n",
-             corner.header(),
-             f".include {netlist.path.resolve()}\n",
-             "VDD vdd 0 {vdd}\nVSS vss 0 0\n"]
+    title = f"{GENERATOR}: {netlist.cell} in {state.label} at {condition.label} C"
+    lines = engine.opening(title, condition, [netlist.path], use, options=OPTIONS)
+    lines += ["VDD vdd 0 {vdd}", "VSS vss 0 0"]
     for port, level in state.inputs.items():
-        lines.append(f"V{port} {port.lower()} 0 {'{vdd}' if level else '0'}\n")
+        lines.append(f"V{port} {port.lower()} 0 {'{vdd}' if level else '0'}")
     lines.append(f"VFORCE force 0 PWL(0 0 {start - half:.6g}n 0 {start + half:.6g}n 1 "
-                 f"{release - half:.6g}n 1 {release + half:.6g}n 0)\n")
+                 f"{release - half:.6g}n 1 {release + half:.6g}n 0)")
 
     for copy, forcing in enumerate(copies):
         ports = " ".join(_outer(netlist, state, copy, port) for port in netlist.ports)
-        lines.append(f"X{copy} {ports} {netlist.cell}\n")
+        lines.append(f"X{copy} {ports} {netlist.cell}")
         levels = " ".join(f"v(x{copy}.{node.lower()})={'{vdd}' if state.levels[node] else '0'}"
                           for node in design.storage)
-        lines.append(f".ic {levels}\n")
+        lines.append(f".ic {levels}")
         for index, (net, level) in enumerate(forcing.items()):
             node, rail = f"x{copy}.{net.lower()}", "vdd" if level else "vss"
-            lines.append(f"BF{copy}_{index} {node} {rail} I = v(force) * (v({node}) - v({rail})) / {FORCE_OHM:g}\n")
+            lines.append(f"BF{copy}_{index} {node} {rail} I = v(force) * (v({node}) - v({rail})) / {FORCE_OHM:g}")
 
-    # KLU, because the factor time of Sparse 1.3 grows faster than the number
-    # of copies. Both gave final voltages within 0.1 uV on 16 copies. KLU
-    # found the operating point of the cell with C-element slave writers
-    # singular until gmin stepping, and a shunt of 1e15 ohm on every node
-    # avoids that. With it the final voltages of 65 copies were within 1 uV of
-    # Sparse's, in a sixth of the time.
-    watched = list(state.levels)
-    lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-                 f"option klu\noption rshunt=1e15\noption itl1={OP_ITERATIONS}\n"
-                 f"tran {STEP_NS:g}n {condition.stop_ns:.6g}n 0 {STEP_NS:g}n\n")
-    for copy in range(len(copies)):
-        columns = " ".join(_column(netlist, copy, net) for net in watched)
-        lines.append(f"wrdata copy{copy}.txt {columns}\n")
+    files = [(f"copy{copy}.txt", [_column(netlist, copy, net) for net in state.levels])
+             for copy in range(len(copies))]
     if probes:
-        lines.append(f"wrdata probes.txt {' '.join(_column(netlist, 0, net) for net in probes)}\n")
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
+        files.append(("probes.txt", [_column(netlist, 0, net) for net in probes]))
+    text = "\n".join(lines + engine.closing(condition.stop_ns * 1e-9, files, use, OPTIONS))
+    return engine.Deck(text, files, (netlist.path,), use)
 
 
 # ----------------------------------------------------------------------------
@@ -366,20 +344,21 @@ class Outcome:
 
 
 def simulate(netlist: Netlist, design: Design, condition: Condition, state: State,
-             forcings: list, folder, probes=()) -> tuple:
+             forcings: list, folder, probes=(), use: engine.Engine = None) -> tuple:
     """Outcomes of the forced copies and the voltage of each probe at t = 0."""
     folder = Path(folder)
-    name = "recovery.sp"
-    ngspice.run(folder, name, deck(netlist, design, condition, state, forcings, probes))
-    where = f"{folder / name}"
-    vdd = condition.corner.vdd
+    made = deck(netlist, design, condition, state, forcings, probes, use)
+    _, path, _ = engine.run(folder, "recovery", lambda max_step: made)
+    where = str(path)
+    waves = engine.read(folder, made.files, where)
+    vdd = condition.vdd
     watched = list(state.levels)
     stop = condition.stop_ns * 1e-9
 
     outcomes = []
     for copy, forcing in enumerate([{}, *forcings]):
         columns = [_column(netlist, copy, net) for net in watched]
-        wave = ngspice.read_columns(folder / f"copy{copy}.txt", where, columns)
+        wave = waves[copy]
         times = wave["time"]
         start = {net: wave[column][0] for net, column in zip(watched, columns)}
         if times[0] != 0 or not within(start, state.levels, vdd):
@@ -398,18 +377,18 @@ def simulate(netlist: Netlist, design: Design, condition: Condition, state: Stat
     initial = {}
     if probes:
         columns = [_column(netlist, 0, net) for net in probes]
-        wave = ngspice.read_columns(folder / "probes.txt", where, columns)
+        wave = waves[-1]
         initial = {net: float(wave[column][0]) for net, column in zip(probes, columns)}
     return outcomes[1:], initial
 
 
-def study_job(netlist, design, condition, state, folder) -> tuple:
+def study_job(netlist, design, condition, state, folder, use: engine.Engine = None) -> tuple:
     """Recovery and disturbance results of one state at one condition."""
     folder = Path(folder)
     nets = driver_nets(netlist, design)
     chosen = subsets(design.storage)
     forcings = [{node: 1 - state.levels[node] for node in subset} for subset in chosen]
-    outcomes, initial = simulate(netlist, design, condition, state, forcings, folder / "recovery", probes=nets)
+    outcomes, initial = simulate(netlist, design, condition, state, forcings, folder / "recovery", nets, use)
     recovered = {(subset, state.label, condition.label): outcome.returned
                  for subset, outcome in zip(chosen, outcomes)}
 
@@ -418,7 +397,7 @@ def study_job(netlist, design, condition, state, folder) -> tuple:
     vdd = condition.corner.vdd
     glitches = [(net, level) for net in nets for level in (0, 1) if moves(initial[net], level, vdd)]
     outcomes, _ = simulate(netlist, design, condition, state, [{net: level} for net, level in glitches],
-                           folder / "disturbance")
+                           folder / "disturbance", (), use)
     disturbed = {(net, level, state.label, condition.label): (initial[net], None, None)
                  for net in nets for level in (0, 1)}
     for (net, level), outcome in zip(glitches, outcomes):
@@ -918,7 +897,7 @@ def main(argv=None) -> int:
         for future in futures:
             try:
                 recovered, disturbed = future.result()
-            except (RecoveryError, ngspice.SimulationError) as error:
+            except (RecoveryError, BenchError, SimulationError) as error:
                 print(f"error: {error}", file=sys.stderr)
                 failed = True
                 continue

@@ -22,14 +22,14 @@ from pathlib import Path
 
 import numpy as np
 
-from vaultflop.characterize import ngspice
 from vaultflop.characterize.ngspice import SimulationError
-from vaultflop.strike.environment import BenchError, read_condition
+from vaultflop.strike import engine
+from vaultflop.strike.engine import strike_source
+from vaultflop.strike.environment import BenchError, Condition, Signoff, read_condition
 from vaultflop.strike.states import stored_levels as logic_levels
 
 ROOT      = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
-STRIKE    = ROOT / "benches" / "strike.inc"
 GENERATOR = "vaultflop.strike setb"
 CELL      = "vf_dicedfs_1"
 
@@ -57,6 +57,14 @@ PIN_SETTLE    = 1.0e-9
 REJECTION_MAX = 8e-9      # applied pulse that must set the cell
 BISECTIONS    = 8
 
+# The off stacks of the set filter leave nodes held by leakage alone. The
+# operating point gets more iterations and a start on the set lines (see
+# _initial), because otherwise it needs gmin stepping, which fails at ss 27 C
+# and which the runner counts as a failure.
+OP_ITERATIONS = 300
+
+OPTIONS = engine.Options(step=STEP, max_step=MAX_STEP, klu=False, itl1=OP_ITERATIONS, dot_itl1=True)
+
 PORTS = {
     CELL:       ("Q", "D", "CLK", "SET_B", "VDD", "VSS"),
     "vf_inv_1": ("Y", "A", "VDD", "VSS"),
@@ -68,18 +76,20 @@ NETS = {
     "vf_buf_4": ("n1",),
 }
 STORAGE = ("mx1", "mx2", "mx3", "mx4", "sx1", "sx2", "sx3", "sx4")
+
+
 @dataclass(frozen=True)
 class Drain:
     name:  str
     node:  str            # net of copy 0, {k} stands for the copy
-    kind:  str            # n or p
+    kind:  str            # N+ or P+
 
 
 # Drains on the path that can pull SET_B low while the filter output is low.
 DRAINS = (
-    Drain("vf_inv_1 Y, N+", "root{k}", "n"),
-    Drain("vf_buf_4 n1, P+", "xbuf{k}_0.n1", "p"),
-    Drain("vf_buf_4 X, N+", "leaf{k}", "n"),
+    Drain("vf_inv_1 Y, N+", "root{k}", "N+"),
+    Drain("vf_buf_4 n1, P+", "xbuf{k}_0.n1", "P+"),
+    Drain("vf_buf_4 X, N+", "leaf{k}", "N+"),
 )
 
 
@@ -127,7 +137,7 @@ def subckt_ports(path: Path, cell: str) -> list:
 
 
 def instance(name, cell, ports, connections) -> str:
-    return f"{name} {' '.join(connections[port] for port in ports)} {cell}\n"
+    return f"{name} {' '.join(connections[port] for port in ports)} {cell}"
 
 
 @dataclass(frozen=True)
@@ -138,18 +148,18 @@ class Netlists:
     ports:    dict
 
     @classmethod
-    def find(cls, condition, extracted: Path):
+    def find(cls, signoff: Signoff, extracted: Path):
         inverter = Path(extracted) / "vf_inv_1.spice"
         buffer = Path(extracted) / "vf_buf_4.spice"
         for path in (inverter, buffer):
             if not path.is_file():
                 raise BenchError(f"no extracted netlist {path}")
-        if not STRIKE.is_file():
-            raise BenchError(f"no strike model {STRIKE}")
-        ports = {CELL: subckt_ports(condition.netlist, CELL),
+        if not engine.STRIKE.is_file():
+            raise BenchError(f"no strike model {engine.STRIKE}")
+        ports = {CELL: subckt_ports(signoff.netlist, CELL),
                  "vf_inv_1": subckt_ports(inverter, "vf_inv_1"),
                  "vf_buf_4": subckt_ports(buffer, "vf_buf_4")}
-        return cls(condition.netlist, inverter.resolve(), buffer.resolve(), ports)
+        return cls(signoff.netlist, inverter.resolve(), buffer.resolve(), ports)
 
 
 # ----------------------------------------------------------------------------
@@ -161,22 +171,9 @@ def stored_levels(vdd, clock) -> dict:
     return {node: vdd * level for node, level in logic_levels(0, clock).items()}
 
 
-def _preamble(condition, netlists, title, strikes=False) -> str:
-    lines = [f"* {title}\n",
-             f".include {condition.header}\n",
-             f".include {netlists.flop}\n"]
-    if strikes:
-        lines += [f".include {netlists.inverter}\n",
-                  f".include {netlists.buffer}\n",
-                  f".include {STRIKE}\n"]
-
-    # The off stacks of the set filter leave nodes held by leakage alone. The
-    # operating point gets more iterations and a start on the set lines (see
-    # _initial), because otherwise it needs gmin stepping, which fails at
-    # ss 27 C and which the runner counts as a failure.
-    lines.append(".options itl1=300\n")
-    lines.append("Vvdd vdd 0 {vdd}\nVvss vss 0 0\nVd d vss {vdd}\n")
-    return "".join(lines)
+def _opening(condition: Condition, paths: tuple, title: str, use: engine.Engine, strike_at=None) -> list:
+    lines = engine.opening(title, condition, paths, use, strike_at, OPTIONS)
+    return lines + ["Vvdd vdd 0 {vdd}", "Vvss vss 0 0", "Vd d vss {vdd}"]
 
 
 def _flop(netlists, name, q, clock, setb) -> str:
@@ -184,68 +181,59 @@ def _flop(netlists, name, q, clock, setb) -> str:
     return instance(name, CELL, netlists.ports[CELL], connections)
 
 
-def _initial(condition, flop, clock) -> str:
+def _initial(condition: Condition, flop, clock) -> list:
     levels = stored_levels(condition.vdd, clock)
-    lines = [f".ic v({flop}.{node})={levels[node]:g}\n" for node in STORAGE]
+    lines = [f".ic v({flop}.{node})={levels[node]:g}" for node in STORAGE]
 
     # set lines at rest
     rest = {"s1": 0.0, "s2": 0.0, "f1": 0.0, "late": condition.vdd}
-    lines.append(".nodeset " + " ".join(f"v({flop}.{node})={level:g}" for node, level in rest.items()) + "\n")
-    return "".join(lines)
+    lines.append(".nodeset " + " ".join(f"v({flop}.{node})={level:g}" for node, level in rest.items()))
+    return lines
 
 
-def _control(stop, wave, vectors) -> str:
-    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-            f"tran {STEP:g} {stop:.6g} 0 {MAX_STEP:g}\n"
-            f"wrdata {wave} {' '.join(vectors)}\n"
-            ".endc\n.end\n")
+def _deck(lines: list, stop: float, files: list, paths: tuple, use: engine.Engine) -> engine.Deck:
+    text = "\n".join(lines + engine.closing(stop, files, use, OPTIONS))
+    return engine.Deck(text, files, paths, use)
 
 
-def strike_deck(condition, netlists, clock, pin_farad) -> tuple:
+def strike_deck(condition: Condition, netlists, clock, pin_farad, use: engine.Engine = None) -> engine.Deck:
     """One copy of the path for each drain, all struck at the same time."""
-    lines = [_preamble(condition, netlists, f"setb_strike: {CELL} with CLK = {clock}, "
-                                            f"{condition.label}", strikes=True)]
-    lines.append(f"Vclk clk vss {'{vdd}' if clock else 0}\n")
+    use = use or engine.default()
+    paths = (netlists.flop, netlists.inverter, netlists.buffer)
+    lines = _opening(condition, paths, f"setb_strike: {CELL} with CLK = {clock}, {condition.title}", use, T_STRIKE)
+    lines.append(f"Vclk clk vss {'{vdd}' if clock else 0}")
     inverter, buffer = netlists.ports["vf_inv_1"], netlists.ports["vf_buf_4"]
     leaf_load = LEAF_WIRE_FF * 1e-15 + (PINS - 1) * pin_farad
     other_load = LEAF_WIRE_FF * 1e-15 + PINS * pin_farad
-    stop = T_STRIKE + condition.settle
+    stop = T_STRIKE + condition.settle_ns * 1e-9
     vectors = []
 
     # Breakpoints every FINE_STEP over the fast part of the strike hold the
     # clamp to small steps, while the rest of the run takes MAX_STEP.
-    marks = [T_STRIKE + index * FINE_STEP for index in range(round(FINE_SPAN / FINE_STEP) + 1)]
-    lines.append(f"Vmark mark vss {_pwl([(0.0, 0.0), *((t, index % 2) for index, t in enumerate(marks))])}\n"
-                 "Rmark mark vss 1k\n")
+    lines += engine.breakpoints(T_STRIKE + mark for mark in engine.even_marks(FINE_STEP, FINE_SPAN))
 
     for k, drain in enumerate(DRAINS):
-        lines.append(f"* copy {k}: {drain.name}\n"
-                     f"Vflt{k} flt{k} vss 0\n")
+        lines += [f"* copy {k}: {drain.name}", f"Vflt{k} flt{k} vss 0"]
         lines.append(instance(f"xinv{k}", "vf_inv_1", inverter,
                               {"Y": f"root{k}", "A": f"flt{k}", "VDD": "vdd", "VSS": "vss"}))
-        lines.append(f"Croot{k} root{k} vss {ROOT_WIRE_FF}f\n")
+        lines.append(f"Croot{k} root{k} vss {ROOT_WIRE_FF}f")
         lines.append(instance(f"xbuf{k}_0", "vf_buf_4", buffer,
                               {"X": f"leaf{k}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}))
-        lines.append(f"Cleaf{k} leaf{k} vss {leaf_load:.6g}\n")
+        lines.append(f"Cleaf{k} leaf{k} vss {leaf_load:.6g}")
         for index in range(1, BUFFERS):
             lines.append(instance(f"xbuf{k}_{index}", "vf_buf_4", buffer,
                                   {"X": f"other{k}_{index}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}))
-            lines.append(f"Cother{k}_{index} other{k}_{index} vss {other_load:.6g}\n")
+            lines.append(f"Cother{k}_{index} other{k}_{index} vss {other_load:.6g}")
         lines.append(_flop(netlists, f"xff{k}", f"q{k}", "clk", f"leaf{k}"))
-        lines.append(_initial(condition, f"xff{k}", clock))
+        lines += _initial(condition, f"xff{k}", clock)
 
-        lines.append(f".nodeset v(root{k})={condition.vdd:g} v(xbuf{k}_0.n1)=0 v(leaf{k})={condition.vdd:g}\n")
+        lines.append(f".nodeset v(root{k})={condition.vdd:g} v(xbuf{k}_0.n1)=0 v(leaf{k})={condition.vdd:g}")
 
         node = drain.node.format(k=k)
-        pulse = f"strike_i(time - {T_STRIKE:g}, strike_qmax)"
-        if drain.kind == "n":
-            lines.append(f"Bstrike{k} {node} vss I = {pulse} * strike_clamp(v(vss) - v({node}))\n")
-        else:
-            lines.append(f"Bstrike{k} vdd {node} I = {pulse} * strike_clamp(v({node}) - v(vdd))\n")
+        lines.append(strike_source(f"Bstrike{k}", node, drain.kind, f"{T_STRIKE:g}", "strike_qmax"))
         vectors += [f"v(leaf{k})", f"v({node})", f"v(q{k})", *(f"v(xff{k}.{n})" for n in STORAGE)]
 
-    lines.append(_control(stop, "strike.txt", vectors))
-    return "".join(lines), vectors
+    return _deck(lines, stop, [("strike.txt", vectors)], paths, use)
 
 
 def pulse_points(vdd, start, width, edge=EDGE) -> list:
@@ -263,30 +251,29 @@ def _pwl(points) -> str:
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def pulse_deck(condition, netlists, width, wave) -> tuple:
+def pulse_deck(condition: Condition, netlists, width, wave, use: engine.Engine = None) -> engine.Deck:
     """SET_B pulse of the given width straight at the pin, CLK low."""
-    lines = [_preamble(condition, netlists, f"setb_strike: {CELL} SET_B pulse of "
-                                            f"{width * 1e9:.4f} ns, {condition.label}")]
-    lines.append("Vclk clk vss 0\n")
-    lines.append(f"Vsetb setb vss {_pwl(pulse_points(condition.vdd, T_STRIKE, width))}\n")
+    use = use or engine.default()
+    lines = _opening(condition, (netlists.flop,), f"setb_strike: {CELL} SET_B pulse of {width * 1e9:.4f} ns, "
+                                                  f"{condition.title}", use)
+    lines.append("Vclk clk vss 0")
+    lines.append(f"Vsetb setb vss {_pwl(pulse_points(condition.vdd, T_STRIKE, width))}")
     lines.append(_flop(netlists, "xff0", "q0", "clk", "setb"))
-    lines.append(_initial(condition, "xff0", 0))
+    lines += _initial(condition, "xff0", 0)
     vectors = ["v(setb)", "v(xff0.s2)", "v(q0)", *(f"v(xff0.{n})" for n in STORAGE)]
-    stop = T_STRIKE + width + EDGE + condition.settle
-    lines.append(_control(stop, wave, vectors))
-    return "".join(lines), vectors
+    stop = T_STRIKE + width + EDGE + condition.settle_ns * 1e-9
+    return _deck(lines, stop, [(wave, vectors)], (netlists.flop,), use)
 
 
-def pin_deck(condition, netlists) -> tuple:
-    lines = [_preamble(condition, netlists, f"setb_strike: {CELL} SET_B pin charge, {condition.label}")]
-    lines.append("Vclk clk vss 0\n")
-    lines.append(f"Vsetb setb vss {_pwl(pulse_points(condition.vdd, T_STRIKE, PIN_HOLD))}\n")
+def pin_deck(condition: Condition, netlists, use: engine.Engine = None) -> engine.Deck:
+    use = use or engine.default()
+    lines = _opening(condition, (netlists.flop,), f"setb_strike: {CELL} SET_B pin charge, {condition.title}", use)
+    lines.append("Vclk clk vss 0")
+    lines.append(f"Vsetb setb vss {_pwl(pulse_points(condition.vdd, T_STRIKE, PIN_HOLD))}")
     lines.append(_flop(netlists, "xff0", "q0", "clk", "setb"))
-    lines.append(_initial(condition, "xff0", 0))
-    vectors = ["v(setb)", "i(vsetb)"]
+    lines += _initial(condition, "xff0", 0)
     stop = T_STRIKE + PIN_HOLD + EDGE / 2 + PIN_SETTLE
-    lines.append(_control(stop, "pin.txt", vectors))
-    return "".join(lines), vectors
+    return _deck(lines, stop, [("pin.txt", ["v(setb)", "i(vsetb)"])], (netlists.flop,), use)
 
 
 # ----------------------------------------------------------------------------
@@ -367,16 +354,16 @@ class StrikeResult:
     highest: float
 
 
-def _simulate(folder, deck_name, deck_text, vectors, wave):
-    deck = Path(folder) / deck_name
-    ngspice.run(folder, deck_name, deck_text)
-    return ngspice.read_columns(Path(folder) / wave, deck, vectors)
+def _simulate(folder: Path, stem: str, deck: engine.Deck) -> dict:
+    # Without a retry step the engine asks for the deck once, with its own step.
+    _, path, _ = engine.run(folder, stem, lambda max_step: deck)
+    return engine.read(folder, deck.files, str(path))[0]
 
 
-def pin_capacitance(condition, netlists) -> float:
+def pin_capacitance(condition: Condition, netlists, folder: Path, use: engine.Engine = None) -> float:
     """Charge into the SET_B pin over its swing, averaged over both edges."""
-    deck, vectors = pin_deck(condition, netlists)
-    wave = _simulate(condition.folder / "pin", "pin.sp", deck, vectors, "pin.txt")
+    folder = Path(folder) / "pin"
+    wave = _simulate(folder, "pin", pin_deck(condition, netlists, use))
     current = -wave["i(vsetb)"]
     rise_start = T_STRIKE + PIN_HOLD - EDGE / 2
 
@@ -388,14 +375,13 @@ def pin_capacitance(condition, netlists) -> float:
     rise = charge(rise_start, wave["time"][-1])
     if fall <= 0 or rise <= 0:
         raise BenchError(f"SET_B pin charge of {fall:.4g} C falling and {rise:.4g} C rising "
-                         f"is not a capacitance ({condition.folder / 'pin'})")
+                         f"is not a capacitance ({folder})")
     return (fall + rise) / (2 * condition.vdd)
 
 
-def strike_state(condition, netlists, clock, pin_farad) -> list:
-    folder = condition.folder / f"strike_clk{clock}"
-    deck, vectors = strike_deck(condition, netlists, clock, pin_farad)
-    wave = _simulate(folder, "strike.sp", deck, vectors, "strike.txt")
+def strike_state(condition: Condition, netlists, folder: Path, clock, pin_farad, use: engine.Engine = None) -> list:
+    folder = Path(folder) / f"strike_clk{clock}"
+    wave = _simulate(folder, "strike", strike_deck(condition, netlists, clock, pin_farad, use))
     results = []
     for k, drain in enumerate(DRAINS):
         node = drain.node.format(k=k)
@@ -411,23 +397,22 @@ def strike_state(condition, netlists, clock, pin_farad) -> list:
     return results
 
 
-def pulse_sets(condition, netlists, width, runs) -> tuple:
+def pulse_sets(condition: Condition, netlists, folder: Path, width, runs, use: engine.Engine = None) -> tuple:
     """Whether a SET_B pulse sets the cell, with its waveform."""
     name = f"pulse{len(runs):02d}"
-    deck, vectors = pulse_deck(condition, netlists, width, f"{name}.txt")
-    wave = _simulate(condition.folder / "pulse", f"{name}.sp", deck, vectors, f"{name}.txt")
+    wave = _simulate(Path(folder) / "pulse", name, pulse_deck(condition, netlists, width, f"{name}.txt", use))
     final = {"q": wave["v(q0)"][-1], **{n: wave[f"v(xff0.{n})"][-1] for n in STORAGE}}
     sets = bool(wrong_nodes(final, condition.vdd, 0))
     runs.append((width, sets))
     return sets, wave
 
 
-def rejection(condition, netlists) -> tuple:
+def rejection(condition: Condition, netlists, folder: Path, use: engine.Engine = None) -> tuple:
     """Rejection width by bisection, and the S2 delay of a held SET_B."""
     runs, delays = [], []
 
     def sets(width):
-        outcome, wave = pulse_sets(condition, netlists, width, runs)
+        outcome, wave = pulse_sets(condition, netlists, folder, width, runs, use)
         if width == REJECTION_MAX:
             level = condition.vdd / 2
             fall = falling_crossing(wave["time"], wave["v(setb)"], level)
@@ -449,9 +434,9 @@ def summary(strikes) -> tuple:
     return sum(1 for result in strikes if result.upset), max(result.glitch for result in strikes)
 
 
-def table(condition, netlists, strikes, pin_farad, rejection_width, s2_delay) -> str:
+def table(condition: Condition, netlists, strikes, pin_farad, rejection_width, s2_delay) -> str:
     lines = [f"# setb_strike.txt  written by {GENERATOR}",
-             f"# {CELL} from {netlists.flop}, {condition.label}, VDD {condition.vdd:g} V",
+             f"# {CELL} from {netlists.flop}, {condition.title}, VDD {condition.vdd:g} V",
              f"# tree: {BUFFERS} vf_buf_4 on the vf_inv_1 output with {ROOT_WIRE_FF} fF, "
              f"{PINS} SET_B pins and {LEAF_WIRE_FF} fF on each vf_buf_4",
              f"# SET_B pin {pin_farad * 1e15:.2f} fF, rejection {rejection_width * 1e9:.3f} ns, "
@@ -465,15 +450,17 @@ def table(condition, netlists, strikes, pin_farad, rejection_width, s2_delay) ->
     return "\n".join(lines) + "\n"
 
 
-def main(environ, jobs, extracted=EXTRACTED) -> int:
+def main(environ, jobs, extracted=EXTRACTED, use: engine.Engine = None) -> int:
     started = time.monotonic()
     try:
-        condition = read_condition(environ)
-        netlists = Netlists.find(condition, extracted)
+        signoff = read_condition(environ)
+        netlists = Netlists.find(signoff, extracted)
+        use = use or engine.default()
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    condition.folder.mkdir(parents=True, exist_ok=True)
+    condition, folder = signoff.condition, signoff.folder
+    folder.mkdir(parents=True, exist_ok=True)
 
     # The bisection runs in one worker while the pin charge and then the
     # strikes, which need it, take the others.
@@ -481,11 +468,12 @@ def main(environ, jobs, extracted=EXTRACTED) -> int:
     try:
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             try:
-                pin_future = pool.submit(pin_capacitance, condition, netlists)
-                chain = pool.submit(rejection, condition, netlists)
+                pin_future = pool.submit(pin_capacitance, condition, netlists, folder, use)
+                chain = pool.submit(rejection, condition, netlists, folder, use)
                 futures += [pin_future, chain]
                 pin_farad = pin_future.result()
-                states = [pool.submit(strike_state, condition, netlists, clock, pin_farad) for clock in (0, 1)]
+                states = [pool.submit(strike_state, condition, netlists, folder, clock, pin_farad, use)
+                          for clock in (0, 1)]
                 futures += states
                 strikes = [result for state in states for result in state.result()]
                 rejection_width, s2_delay, runs = chain.result()
@@ -493,10 +481,10 @@ def main(environ, jobs, extracted=EXTRACTED) -> int:
                 for future in futures:
                     future.cancel()
     except (BenchError, SimulationError) as error:
-        print(f"error: {condition.label}: {error}", file=sys.stderr)
+        print(f"error: {condition.title}: {error}", file=sys.stderr)
         return 1
 
-    (condition.folder / "setb_strike.txt").write_text(
+    (folder / "setb_strike.txt").write_text(
         table(condition, netlists, strikes, pin_farad, rejection_width, s2_delay), encoding="utf-8")
 
     upsets, glitch = summary(strikes)
@@ -506,6 +494,6 @@ def main(environ, jobs, extracted=EXTRACTED) -> int:
     print(f"margin_ns = {(rejection_width - glitch) * 1e9:.4f}")
     print(f"s2_delay_ns = {s2_delay * 1e9:.4f}")
     print(f"setb_pin_ff = {pin_farad * 1e15:.3f}")
-    print(f"setb_strike: {len(strikes)} strikes, {2 + len(runs)} runs on {jobs} workers "
-          f"in {time.monotonic() - started:.1f} s", file=sys.stderr)
+    print(f"setb_strike: {len(strikes)} strikes, {2 + len(runs)} runs on {jobs} workers with the {use.name} "
+          f"engine in {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0

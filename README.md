@@ -55,21 +55,24 @@ The stick format and the template are described in `doc/template.rst`. All build
 
 ## 5. Documents
 
-| document                 | subject                                          |
-|--------------------------|--------------------------------------------------|
-| doc/template.rst         | row template and its derivation                  |
-| doc/design_review.rst    | findings of the design review and their cover    |
-| doc/budget.rst           | CI stage times against the budget                |
-| doc/characterisation.rst | how the Liberty figures are measured             |
-| doc/kit_comparison.rst   | vf_inv_1 and vf_buf_4 against the kit's cells    |
-| doc/sizing.rst           | sizes of vf_inv_1 and vf_buf_4, and why          |
-| doc/dicedfs.rst          | circuit of vf_dicedfs_1 and its set filter       |
-| doc/dicedfs_results.rst  | testbench results of vf_dicedfs_1 (generated)    |
-| doc/recovery.rst         | DICE recovery, disturbance and edge tables (generated) |
+| document                  | subject                                                          |
+|---------------------------|------------------------------------------------------------------|
+| doc/template.rst          | row template and its derivation                                  |
+| doc/design_review.rst     | findings of the design review and their cover                    |
+| doc/budget.rst            | CI stage times against the budget                                |
+| doc/characterisation.rst  | how the Liberty figures are measured                             |
+| doc/kit_comparison.rst    | vf_inv_1 and vf_buf_4 against the kit's cells                    |
+| doc/sizing.rst            | sizes of vf_inv_1 and vf_buf_4, and why                          |
+| doc/dicedfs.rst           | circuit of vf_dicedfs_1 and its set filter                       |
+| doc/dicedfs_results.rst   | testbench results of vf_dicedfs_1 (generated)                    |
+| doc/recovery.rst          | DICE recovery, disturbance and edge tables (generated)           |
+| doc/engine_validation.rst | prepared strike engine against the kit's subcircuits (generated) |
 
 ## 6. Benches and studies
 
 `signoff run` runs the specification's own benches. The set-input strike bench `python -m vaultflop.strike setb` strikes the set tree of vf_csr16 in front of one vf_dicedfs_1 at the six strike conditions. Until vf_dicedfs_1 is drawn it runs on the schematic. The edge bench `python -m vaultflop.strike edge` strikes the nets of the latch that closes at each clock edge, 0.60 and 0.55 ns before it, in the four states of Q and D, and likewise runs on the schematic. Each call of either bench runs the one condition that sign-off hands it.
+
+Every strike deck of the project is written and run by one engine, `vaultflop/strike/engine.py`. It includes a netlist prepared at run time with one model card for each device geometry (`vaultflop/strike/prepare.py`), in place of the kit's subcircuits, which read the model file in every instance. Setting `VAULTFLOP_ENGINE=kit` runs the same decks on the kit's subcircuits. `.venv/bin/python -m vaultflop.strike.validation` runs the engine's validation set of `tests/cases/engine_set.csv` and writes `doc/engine_validation.rst`, the verdicts changed and the worst differences against the kit engine's results in `tests/cases/engine_reference.csv`. `--reference` makes those results again, and pytest runs a subset of the set in CI.
 
 Two more sets of runs are made while designing and are not part of CI:
 
