@@ -567,3 +567,61 @@ findings are given below with their fixes.
        several hours, and the flip-flop's document states the limit.
      - The six-condition run on the known-bad cell (the flip-flop's
        document, section 8).
+
+
+7. Review of the strike engine
+==============================
+
+The strike engine, the floorplan step and a new budget were added to the
+plan after the edge bench, and that change was reviewed by one reviewer who
+had no part in it and was given only the brief and the changed plan. The plan
+numbers its findings R33 to R37, after the project's own R29 to R32. The two
+findings below concern the engine and the budget, which landed together. R35
+to R37 belong to the floorplan, the layout and the strike scan, and enter
+this table with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R33
+     - One model card for each width, length and finger count ignored the
+       kit's pre_layout switch. An extracted netlist sets pre_layout=0 on
+       every device, and the kit's cards change their overlap and fringe
+       terms with it, so a card made from the schematic's setting gives an
+       extracted device the wrong capacitances. An inverter driving three
+       like it at tt and 27 C took 100.5/112.7 ps with pre_layout=1 against
+       74.0/80.8 ps with 0. The probe's validation set held schematic
+       devices of one finger at two conditions only and could not see it.
+     - high
+     - The preparation keys each card on the device type, W, L, finger
+       count, pre_layout and rfmode read from each device line, writes those
+       values into the kit's own card text, and stops with the file and line
+       on a device parameter that it does not map. The validation set gains
+       stored-state strikes at tt and -40 C, the set-input strikes on the
+       extracted vf_inv_1 and vf_buf_4 at tt and -40 C and ss and 125 C, the
+       extracted vf_buf_4 struck at its output and an inverter of two-finger
+       devices.
+     - tests/test_prepare.py (a pre_layout=0 card differs from its
+       pre_layout=1 twin in lov, dlq and cfrw, and both engines give the
+       same overlap capacitance and drain current within 0.1 %),
+       tests/test_validation.py and the engine validation document.
+   * - R34
+     - The budget took the probe's 1.10 s a strike on a quiet core where CI
+       measured 1.23 s, left out the cost of extracted netlists and
+       sign-off's own checks of the four other cells and the routed block,
+       and named as its next lever many decks in one process, which is worth
+       a few per cent once the set-up is a small part of a run. The
+       corrected projection was about 120 minutes before cuts.
+     - high
+     - The budget document projects from the strike rate that the edge
+       bench measures in a CI run on two cores, with an extraction factor
+       and the missing rows, and each strike stage measures its own rate
+       before it lands. A measured CI time over 60 minutes on two cores goes
+       on the locked pending list with its figure.
+     - The CI run on two cores in the budget document.

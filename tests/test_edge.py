@@ -319,46 +319,17 @@ def test_ngspice_run_that_dies_fails(tmp_path):
                          [Strike("db", "N+")], tmp_path / "run")
 
 
-def fake_ngspice(monkeypatch, failures):
-    """ngspice.run that raises the next of failures, or writes nothing and passes."""
-    decks = []
+# The engine's own tests cover the retry itself.
+def test_simulate_retries_with_the_edge_step(monkeypatch, tmp_path):
+    asked = []
 
-    def run(folder, name, text):
-        decks.append((name, text))
-        if failures:
-            raise SimulationError(f"{name}: {failures.pop(0)}")
-        return ""
-    monkeypatch.setattr(engine.ngspice, "run", run)
-    return decks
-
-
-def make_deck(step):
-    step = edge.MAX_STEP if step is None else step
-    return engine.Deck(f"tran 1p 1n 0 {step:g}", [("wave.txt", [])], (), engine.KIT, "when")
-
-
-def test_step_stop_runs_once_more_with_the_shorter_step(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 6.9e-10"])
-    _, _, deck, retried = edge.simulate(tmp_path, "edge", make_deck)
-    assert retried and deck.name == "edge_retry.sp"
-    assert [name for name, _ in decks] == ["edge.sp", "edge_retry.sp"]
-    assert decks[0][1].endswith(f"{edge.MAX_STEP:g}") and decks[1][1].endswith(f"{edge.RETRY_STEP:g}")
-
-
-def test_clean_run_is_not_repeated(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [])
-    assert edge.simulate(tmp_path, "edge", make_deck)[3] is False
-    assert len(decks) == 1
-
-
-@pytest.mark.parametrize("failures", [
-    ["Warning: Dynamic gmin stepping failed"],
-    ["Timestep too small", "Timestep too small"],
-])
-def test_other_stops_and_a_second_step_stop_fail(monkeypatch, tmp_path, failures):
-    fake_ngspice(monkeypatch, failures)
-    with pytest.raises(SimulationError):
-        edge.simulate(tmp_path, "edge", make_deck)
+    def run(folder, stem, make, retry_step):
+        asked.append(retry_step)
+        return make(None), folder / f"{stem}_retry.sp", True
+    monkeypatch.setattr(engine, "run", run)
+    deck = engine.Deck("", [("wave.txt", [])], (), engine.KIT, "when")
+    assert edge.simulate(tmp_path, "edge", lambda step: deck) == (deck.files, "when", tmp_path / "edge_retry.sp", True)
+    assert asked == [edge.RETRY_STEP]
 
 
 def test_command_without_netlist_writes_nothing(tmp_path, capsys):

@@ -43,34 +43,48 @@ def card_blocks(text):
     return blocks
 
 
-def instances(text):
-    """Instance name to its card and parameters, as numbers."""
+def devices(text, kit):
+    """Instance name to its card, the kit expressions of its device line and its own values."""
+    wrappers, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith(".subckt vf_"):
+            current = words[1]
+        elif line.startswith("N") and current:
+            wrappers[current] = (words[5], dict(prepare.PAIR.findall(line)))
+            current = None
     found = {}
     for line in text.splitlines():
-        if line.startswith("N"):
-            words = line.split()
-            found[words[0]] = (words[5], {key: float(value) for key, value in
-                                          (word.split("=") for word in words[6:])})
+        words = line.split()
+        if line.startswith("X") and words[5] in wrappers:
+            kind = "sg13_hv_nmos" if "_n" in words[5] else "sg13_hv_pmos"
+            device = prepare.read_device([*words[:5], kind, *words[6:]], kit.subcircuits[kind], "test")
+            card, expressions = wrappers[words[5]]
+            found[words[0]] = (card, expressions, device.values)
     return found
+
+
+def value(found, name, parameter):
+    _, expressions, values = found[name]
+    return prepare.evaluate(expressions[parameter], values, "test")
 
 
 # ----------------------------------------------------------------------------
 # Cards
 # ----------------------------------------------------------------------------
 
-def test_one_card_for_each_geometry(kit):
+def test_every_device_has_a_card_of_its_own(kit):
     prepared = prepare.prepare([TWO_DEVICES], kit)
-    found = instances(prepared.text)
-    assert (prepared.cards, prepared.devices) == (3, 4)
-    assert found["NMN1"][0] == found["NMN2"][0]
-    assert len({found[name][0] for name in ("NMN1", "NMN3", "NMP1")}) == 3
-    assert set(card_blocks(prepared.text)) == {found[name][0] for name in found}
+    found, blocks = devices(prepared.text, kit), card_blocks(prepared.text)
+    assert prepared.devices == 4 and len(blocks) == 4
+    assert set(blocks) == {card for card, _, _ in found.values()}
+    assert blocks[found["XMN1"][0]] == blocks[found["XMN2"][0]]
 
 
 def test_card_after_layout_differs_in_the_terms_of_pre_layout(kit):
     prepared = prepare.prepare([TWO_DEVICES], kit)
-    found, blocks = instances(prepared.text), card_blocks(prepared.text)
-    before, after = blocks[found["NMN1"][0]], blocks[found["NMN3"][0]]
+    found, blocks = devices(prepared.text, kit), card_blocks(prepared.text)
+    before, after = blocks[found["XMN1"][0]], blocks[found["XMN3"][0]]
     _, pairs = kit.cards["sg13g2_hv_nmos_psp"]
     terms = {key for key, value in pairs if "pre_layout" in value}
     assert {"lov", "dlq"} <= terms
@@ -82,9 +96,17 @@ def test_card_after_layout_differs_in_the_terms_of_pre_layout(kit):
 
 def test_card_holds_no_subcircuit_parameter(kit):
     prepared = prepare.prepare([TWO_DEVICES], kit)
-    card = card_blocks(prepared.text)[instances(prepared.text)["NMN3"][0]]
+    card = card_blocks(prepared.text)[devices(prepared.text, kit)["XMN3"][0]]
     assert card["cfrw"] == "'(0.0) * 1.2e-16/(1.0)'"
     assert card["rbulko"] == "'0.002 * (1.0)/(6e-07)'"
+
+
+def test_device_line_is_the_kits_on_its_card(kit):
+    text = prepare.prepare([TWO_DEVICES], kit).text
+    card = devices(text, kit)["XMN1"][0]
+    element, = [line for line in text.splitlines() if line.startswith("Nsg13_hv_nmos") and f" {card} " in line]
+    kits = kit.subcircuits["sg13_hv_nmos"].branches[0].element.split()
+    assert element.split() == [*kits[:5], card, *kits[6:]]
 
 
 # ----------------------------------------------------------------------------
@@ -92,26 +114,26 @@ def test_card_holds_no_subcircuit_parameter(kit):
 # ----------------------------------------------------------------------------
 
 def test_extracted_areas_stay_on_the_instance(kit):
-    _, values = instances(prepare.prepare([AREAS], kit).text)["NM1"]
+    found = devices(prepare.prepare([AREAS], kit).text, kit)
     given = {"ad": 0.51e-12, "pd": 2.51e-6, "as": 0.81e-12, "ps": 4.81e-6}
-    assert {key: values[key] for key in given} == pytest.approx(given, rel=1e-12)
-    assert values["nf"] == 1
+    assert {key: value(found, "XM1", key) for key in given} == pytest.approx(given, rel=1e-12)
+    assert value(found, "XM1", "nf") == 1
 
 
 def test_areas_of_one_finger_from_the_kit(kit):
-    values = instances(prepare.prepare([AREAS], kit).text)["NM2"][1]
-    assert values["as"] == pytest.approx(0.6e-6 * 0.34e-6, rel=1e-12)
-    assert values["ad"] == pytest.approx(0.6e-6 * 0.34e-6, rel=1e-12)
-    assert values["ps"] == pytest.approx(2 * (0.6e-6 + 0.34e-6), rel=1e-12)
+    found = devices(prepare.prepare([AREAS], kit).text, kit)
+    assert value(found, "XM2", "as") == pytest.approx(0.6e-6 * 0.34e-6, rel=1e-12)
+    assert value(found, "XM2", "ad") == pytest.approx(0.6e-6 * 0.34e-6, rel=1e-12)
+    assert value(found, "XM2", "ps") == pytest.approx(2 * (0.6e-6 + 0.34e-6), rel=1e-12)
 
 
 def test_areas_of_two_fingers_from_the_kit(kit):
-    values = instances(prepare.prepare([AREAS], kit).text)["NM3"][1]
+    found = devices(prepare.prepare([AREAS], kit).text, kit)
     # max(w/ng, wmin) * z2/2 * ng with w/ng = 1 um
-    assert values["ad"] == pytest.approx(1e-6 * 0.38e-6 / 2 * 2, rel=1e-12)
-    assert values["as"] == pytest.approx(1e-6 * 2 * 0.34e-6, rel=1e-12)
-    assert values["pd"] == pytest.approx((1e-6 + 0.38e-6) * 2, rel=1e-12)
-    assert values["nf"] == 2
+    assert value(found, "XM3", "ad") == pytest.approx(1e-6 * 0.38e-6 / 2 * 2, rel=1e-12)
+    assert value(found, "XM3", "as") == pytest.approx(1e-6 * 2 * 0.34e-6, rel=1e-12)
+    assert value(found, "XM3", "pd") == pytest.approx((1e-6 + 0.38e-6) * 2, rel=1e-12)
+    assert value(found, "XM3", "nf") == 2
 
 
 # ----------------------------------------------------------------------------
@@ -239,7 +261,7 @@ DC = (("dc_nmos", 1, "sg13_hv_nmos"), ("dc_pmos", -1, "sg13_hv_pmos"),
       ("dc_nmos_post", 1, "sg13_hv_nmos"), ("dc_pmos_post", -1, "sg13_hv_pmos"))
 
 
-def dc_deck(corner, netlist, engine):
+def dc_deck(corner, netlist):
     lines = [f"* drain currents, {corner.name}", corner.header().rstrip("\n"), f".include {netlist}"]
     for index, (name, sign, _) in enumerate(DC):
         lines += [f"X{index} d{index} g{index} 0 0 {name}",
@@ -247,8 +269,7 @@ def dc_deck(corner, netlist, engine):
                   f"VG{index} g{index} 0 {2.0 * sign:g}"]
     lines += ["", ".control", "set num_threads=1", "op"]
     for index, (_, _, device) in enumerate(DC):
-        inner = f"n.x{index}.xm1.n{device}" if engine == "kit" else f"n.x{index}.nm1"
-        lines += [f"let id{index} = -i(VD{index})", f"let cg{index} = @{inner}[cgdol]",
+        lines += [f"let id{index} = -i(VD{index})", f"let cg{index} = @n.x{index}.xm1.n{device}[cgdol]",
                   f"print id{index}", f"print cg{index}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -262,7 +283,7 @@ def figures(tmp_path_factory, kit):
         folder = tmp_path_factory.mktemp(name)
         prepare.write([DC_DEVICES], folder / "prepared" / "prepared.spice", kit)
         for engine, netlist in (("kit", DC_DEVICES), ("prepared", "prepared.spice")):
-            log = ngspice.run(folder / engine, "dc.sp", dc_deck(corners[name], netlist, engine))
+            log = ngspice.run(folder / engine, "dc.sp", dc_deck(corners[name], netlist))
             where = f"{engine} {name}"
             found[engine, name] = (ngspice.read_values(log, where, "id", len(DC)),
                                    ngspice.read_values(log, where, "cg", len(DC)))

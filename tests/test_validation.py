@@ -57,7 +57,7 @@ def test_set_of_another_generator_fails(tmp_path):
 
 
 def test_missing_reference_fails(tmp_path):
-    with pytest.raises(BenchError, match="no reference results"):
+    with pytest.raises(BenchError, match="no reference result file"):
         validation.read_results(tmp_path / "none.csv")
 
 
@@ -143,3 +143,9 @@ def test_prepared_engine_gives_the_reference_on_the_subset(tmp_path):
     assert not [difference.item for difference in differences if difference.changed]
     assert validation.worst(differences, "volts").volts < validation.VOLTS
     assert validation.worst(differences, "seconds").seconds < validation.SECONDS
+
+
+def test_committed_report_is_of_this_engine():
+    text = validation.REPORT.read_text(encoding="utf-8")
+    assert f":Engine sha256: ``{validation.engine_checksum()}``" in text
+    assert ":Verdicts changed: 0" in text

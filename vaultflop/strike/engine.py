@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from vaultflop.characterize import ngspice
+from vaultflop.characterize.corners import CornerError, kit_root
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import prepare
 from vaultflop.strike.environment import BenchError, Condition
@@ -69,7 +70,7 @@ def breakpoints(times) -> list:
 class Engine:
     name:     str
     prepared: bool       # one model card for each geometry, in place of the kit's subcircuits
-    lean:     bool       # save the written vectors only, and no initial-value printout
+    lean:     bool       # save the written vectors only, no initial-value printout, shared operating point
 
 
 # The kit engine writes the decks as they were before the preparation, and
@@ -108,7 +109,6 @@ _LOCK = threading.Lock()
 
 def netlist_text(paths) -> str:
     """Prepared text of the netlists, read once for each set of files in a process."""
-    from vaultflop.characterize.corners import CornerError, kit_root
     try:
         root = kit_root()
     except CornerError as error:
@@ -165,16 +165,20 @@ def opening(title: str, condition: Condition, netlists, engine: Engine, strike_a
     return lines
 
 
-def closing(stop: float, files: list, engine: Engine, options: Options = Options(), max_step=None) -> list:
-    """Control block: one thread, the options, the transient to stop (s) and the files it writes."""
-    max_step = options.max_step if max_step is None else max_step
-    lines = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    if options.klu:
-        lines.append("option klu")
+def _solver(options: Options) -> list:
+    lines = ["option klu"] if options.klu else []
     if options.rshunt is not None:
         lines.append(f"option rshunt={options.rshunt:g}")
     if options.itl1 is not None and not options.dot_itl1:
         lines.append(f"option itl1={options.itl1}")
+    return lines
+
+
+def closing(stop: float, files: list, engine: Engine, options: Options = Options(), max_step=None) -> list:
+    """Control block: one thread, the options, the transient to stop (s) and the files it writes."""
+    max_step = options.max_step if max_step is None else max_step
+    lines = ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             *_solver(options)]
     if engine.lean:
         lines.append("option noinit")
         vectors = list(dict.fromkeys(column for _, columns in files for column in columns))
@@ -186,13 +190,7 @@ def closing(stop: float, files: list, engine: Engine, options: Options = Options
 
 def point_closing(engine: Engine, options: Options = Options()) -> list:
     """Control block of an operating point that prints every node voltage to POINT_FILE."""
-    lines = ["", ".control", "set num_threads=1", "option numdgt=9"]
-    if options.klu:
-        lines.append("option klu")
-    if options.rshunt is not None:
-        lines.append(f"option rshunt={options.rshunt:g}")
-    if options.itl1 is not None and not options.dot_itl1:
-        lines.append(f"option itl1={options.itl1}")
+    lines = ["", ".control", "set num_threads=1", "option numdgt=9", *_solver(options)]
     return lines + ["op", f"print all > {POINT_FILE}", ".endc", ".end", ""]
 
 
@@ -284,10 +282,3 @@ def travel(times, wave, strike: float, vdd: float) -> tuple:
     lowest, highest = float(samples.min()), float(samples.max())
     crossed = lowest < vdd / 2 if start > vdd / 2 else highest > vdd / 2
     return start, lowest, highest, crossed
-
-
-def level_at(times, wave, at: float) -> float:
-    times = np.asarray(times)
-    if not times[0] <= at <= times[-1]:
-        raise BenchError(f"waveform from {times[0]:.4g} s to {times[-1]:.4g} s does not hold {at:.4g} s")
-    return float(np.interp(at, times, wave))

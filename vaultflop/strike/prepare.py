@@ -18,10 +18,17 @@ CARDS     = "sg13g2_moshv_parm.lib"
 
 # The kit's subcircuits read their model file inside every instance, so a
 # deck of five flip-flops parses about two thousand cards. A prepared netlist
-# holds one top-level card for each distinct card text instead. The card
-# reads w, l, ng, pre_layout and rfmode, so each is written into it as a
-# number. The corner parameters (sg13g2_hv_nmos_vfbo and the rest) and SWSOA
-# stay names, which the corner section of the header defines.
+# holds one top-level card for each device of a cell instead, which every
+# copy of the cell shares. The card reads w, l, ng, pre_layout and rfmode, so
+# each is written into it as a number. The corner parameters
+# (sg13g2_hv_nmos_vfbo and the rest) and SWSOA stay names, which the corner
+# section of the header defines.
+#
+# Give every device its own card even where two have one geometry. ngspice
+# loads the devices of a card together, so a shared card changes the order of
+# the matrix sums, and at tt 27 C before the falling edge with Q = D = 1 the
+# operating point of vf_dicedfs_1 then went through a singular matrix into
+# gmin stepping, where the kit's subcircuits converged.
 CARD_KEYS = ("w", "l", "ng", "pre_layout", "rfmode")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -109,12 +116,14 @@ def number(text: str, where: str) -> float:
 # Kit files
 # ----------------------------------------------------------------------------
 
-def _statements(path: Path) -> list:
+def _statements(path: Path, what: str = "kit file") -> list:
     """(line number, text) of each statement, continuation lines joined."""
     try:
         lines = path.read_text(encoding="utf-8").splitlines()
     except FileNotFoundError:
-        raise PrepareError(f"{path}: no such kit file") from None
+        raise PrepareError(f"{path}: no such {what}") from None
+    except UnicodeDecodeError:
+        raise PrepareError(f"{path}: not a text {what}") from None
     result = []
     for number_, line in enumerate(lines, start=1):
         stripped = line.strip()
@@ -122,7 +131,7 @@ def _statements(path: Path) -> list:
             continue
         if stripped.startswith("+"):
             if not result:
-                raise PrepareError(f"{path}:{number_}: a continuation line opens the file")
+                raise PrepareError(f"{path}:{number_}: a continuation line opens the {what}")
             result[-1] = (result[-1][0], result[-1][1] + " " + stripped[1:])
         else:
             result.append((number_, stripped))
@@ -134,6 +143,7 @@ class Branch:
     conditions: tuple    # (expression, wanted truth)
     model:      str
     params:     tuple    # (instance parameter, kit expression)
+    element:    str      # the kit's device line, continuation lines joined
 
 
 @dataclass(frozen=True)
@@ -142,6 +152,7 @@ class Subcircuit:
     defaults: dict       # parameter to default text
     branches: tuple
     path:     Path
+    header:   str        # the kit's .subckt line, continuation lines joined
 
 
 def read_subcircuit(path: Path, name: str) -> Subcircuit:
@@ -160,7 +171,7 @@ def read_subcircuit(path: Path, name: str) -> Subcircuit:
         if keyword == ".ends":
             if stack:
                 raise PrepareError(f"{path}:{line}: {name} ends inside an .if")
-            return Subcircuit(name, defaults, tuple(branches), path)
+            return Subcircuit(name, defaults, tuple(branches), path, header)
         if keyword == ".if":
             stack.append((text[3:].strip(), True))
         elif keyword == ".else":
@@ -182,7 +193,7 @@ def read_subcircuit(path: Path, name: str) -> Subcircuit:
             if len(plain) != 6:
                 raise PrepareError(f"{path}:{line}: {words[0]} has no four terminals and a model")
             params = tuple((key.lower(), value) for key, value in PAIR.findall(text))
-            branches.append(Branch(tuple(stack), plain[5].lower(), params))
+            branches.append(Branch(tuple(stack), plain[5].lower(), params, text))
         else:
             raise PrepareError(f"{path}:{line}: {words[0]} inside {name}, which the preparation does not read")
     raise PrepareError(f"{path}: {name} has no .ends")
@@ -283,49 +294,39 @@ def card_text(name: str, kind: str, pairs: tuple, values: dict, declared, where:
     return "\n".join([f".model {name} {kind}", *body])
 
 
+def wrapper_text(name: str, subcircuit: Subcircuit, chosen: Branch, card: str) -> str:
+    """The kit's subcircuit cut to one branch, its device on a top-level card."""
+    header = subcircuit.header.split()
+    header[1] = name
+    element = chosen.element.split()
+    element[5] = card
+    return "\n".join([" ".join(header), " ".join(element), ".ends"])
+
+
 @dataclass
 class Prepared:
     text:    str
-    cards:   int
-    devices: int
-
-
-def _elements(path: Path) -> list:
-    """(line number, words) of each statement of a netlist."""
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise PrepareError(f"{path}: no such netlist") from None
-    except UnicodeDecodeError:
-        raise PrepareError(f"{path}: not a text netlist") from None
-    result = []
-    for number_, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not result:
-                raise PrepareError(f"{path}:{number_}: a continuation line opens the netlist")
-            result[-1][1].extend(stripped[1:].split())
-        else:
-            result.append((number_, stripped.split()))
-    return result
+    devices: int          # each with a card of its own
 
 
 def prepare(paths, kit: Kit = None) -> Prepared:
-    """One netlist from the given ones, each kit device on a shared top-level card."""
+    """One netlist from the given ones, each kit device in a subcircuit of its own branch and card.
+
+    The subcircuits keep the kit's own parameter defaults, expressions and
+    device names, so that node names are those of the kit's."""
     kit = kit or read_kit()
-    cards, body, devices = {}, [], 0
+    cards, body, cell = [], [], ""
     for path in map(Path, paths):
         body.append(f"* from {path.resolve()}")
         inside = False
-        for line, words in _elements(path):
+        for line, text in _statements(path, "netlist"):
+            words = text.split()
             where = f"{path}:{line}"
             keyword = words[0].lower()
             if keyword == ".subckt":
                 if inside:
                     raise PrepareError(f"{where}: a .subckt inside another")
-                inside = True
+                inside, cell = True, words[1] if len(words) > 1 else ""
             elif keyword == ".ends":
                 inside = False
             elif keyword == ".end":
@@ -339,34 +340,28 @@ def prepare(paths, kit: Kit = None) -> Prepared:
             model = plain[-1].lower() if plain else ""
             if keyword[0] == "x" and model.startswith("sg13") and model not in DEVICES:
                 raise PrepareError(f"{where}: {words[0]} is a {model}, which the preparation does not map")
-            if keyword[0] == "x" and model in DEVICES:
-                subcircuit = kit.subcircuits[plain[-1].lower()]
-                device = read_device(words, subcircuit, where)
-                chosen = branch(device, subcircuit)
-                key = (chosen.model, *(device.values[name] for name in CARD_KEYS))
-                if key not in cards:
-                    kind, pairs = kit.cards[chosen.model]
-                    name = f"vf_{'n' if device.kind.endswith('nmos') else 'p'}card{len(cards) + 1}"
-                    cards[key] = (name, card_text(name, kind, pairs, device.values, subcircuit.defaults, where))
-                params = []
-                for parameter, expression in chosen.params:
-                    value = evaluate(expression, device.values, where)
-                    params.append(f"{parameter}={int(value) if parameter in ('nf', 'ngcon') else repr(value)}")
-                body.append(f"N{device.name[1:]} {' '.join(device.nets)} {cards[key][0]} {' '.join(params)}")
-                devices += 1
-            else:
+            if not (keyword[0] == "x" and model in DEVICES):
                 body.append(" ".join(words))
+                continue
+
+            subcircuit = kit.subcircuits[model]
+            device = read_device(words, subcircuit, where)
+            chosen = branch(device, subcircuit)
+            letter = "n" if device.kind.endswith("nmos") else "p"
+            kind, pairs = kit.cards[chosen.model]
+            card, wrapper = f"vf_{letter}card{len(cards) + 1}", f"vf_{letter}device{len(cards) + 1}"
+            values = ", ".join(f"{field} {device.values[field]:g}" for field in CARD_KEYS)
+            cards.append("\n".join([f"* {cell} {device.name}: {values}, from {chosen.model}",
+                                     card_text(card, kind, pairs, device.values, subcircuit.defaults, where),
+                                     wrapper_text(wrapper, subcircuit, chosen, card)]))
+            position = len(words) - 1 - [word.lower() for word in reversed(words)].index(model)
+            body.append(" ".join([*words[:position], wrapper, *words[position + 1:]]))
         if inside:
             raise PrepareError(f"{path}: the netlist ends inside a .subckt")
 
     header = [f"* Generated by {GENERATOR} at run time; never committed",
-              f"* {len(cards)} cards for {devices} devices of {', '.join(str(Path(path)) for path in paths)}"]
-    for key, (name, text) in cards.items():
-        model, *numbers = key
-        header.append("* " + ", ".join(f"{field} {value:g}" for field, value in zip(CARD_KEYS, numbers))
-                      + f", from {model}")
-        header.append(text)
-    return Prepared("\n".join(header + body) + "\n", len(cards), devices)
+              f"* {len(cards)} devices of {', '.join(str(Path(path)) for path in paths)}", *cards]
+    return Prepared("\n".join(header + body) + "\n", len(cards))
 
 
 def write(paths, out: Path, kit: Kit = None) -> Path:
