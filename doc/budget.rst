@@ -9,149 +9,166 @@ vaultflop CI budget
 CI must finish within 60 minutes on a machine of two cores, and the target is
 50 minutes. ``.ci/run`` prints the wall time of each stage and the number of
 cores it saw. The measured figures below come from one run of ``.ci/run`` on
-a fresh clone of main at commit 7e26802, with an empty HOME, on this
-project's machine restricted to two cores (``taskset -c 2,3``), on 2026-12-20.
-For its first ten minutes another sign-off run used two other cores, and the
-rest of the machine carried lighter work throughout. Its three stages took
-2510 s together (venvs 44 s, build 34 s, check 2432 s). The check stage holds
-pytest (138 s) and ``signoff run`` (about 2290 s), and the edge bench
-strike_edge takes most of the latter. The run at commit 385ada9, before the
-edge bench, took 261 s.
+a fresh clone of main at commit 7f7ca4b, with an empty HOME, on this
+project's machine restricted to two cores (``taskset -c 4,5``), on
+2026-12-21, with no other run on the machine for most of its length. Its
+three stages took 3565 s together (venvs 86 s, build 65 s, check 3414 s).
+The check stage holds pytest (191 s, 624 tests) and ``signoff run``, and the
+edge bench strike_edge takes most of the latter. The run failed, because
+setb_strike stopped at ss and 27 C on a failed gmin step of the prepared
+engine. The bench now starts its copies from a shared operating point with
+more Newton iterations, as section 3 gives, and strike_edge passed at all six
+conditions with the same figures as before.
+
+The machine ran ngspice more slowly on that day than on the day of the run at
+commit 7e26802, which the previous version of this document used. In a run
+of strike_edge at tt and 27 C with the kit's own subcircuits on one core, the
+same day, a strike cost 2.56 s of ngspice, where the run at commit 7e26802
+gave 1.36 s for the same strikes. Times of different days are therefore not
+compared below, only the two engines side by side and instruction counts.
 
 1. Measured stages
 ==================
 
-The table below sets each stage beside the estimate that the budget held
-before the edge bench. A stage that has landed gives its measured time. The
-strike stages that are not built yet give a projection from the measured
-strike rate of section 2, and the other stages keep their estimate.
+The table below gives each stage as the run at commit 7f7ca4b measured it,
+or as an estimate where the stage is not built yet.
 
-========================================================  ========  ==========  ==================================
-Stage                                                     Estimate  Figure      Contents of the run
-========================================================  ========  ==========  ==================================
-venvs, cells, extract                                     5 min     78 s        venvs 44 s, build 34 s with the
-                                                                                characterisation below
-characterisation, 2 flip-flops at 3 corners               17 min                not built
-characterisation, 7 smaller cells                         5 min     28 s        5 cells, 172 runs
-block (ORFS) and OpenSTA                                  3 min                 not built
-pytest and Icarus                                         2 min     138 s       pytest only, 513 tests
-signoff drawn, logic, liberty, arcs                       10 min    1 min       every check of 5 cells, from the
-                                                                                sign-off time less its benches
-strike_single, 6 conditions                               3 min     14 min      projected
-strike_edge, 6 conditions                                 13 min    36.3 min    4361 s of one core in six calls
-strike_pairs, 6 conditions                                6 min     25 min      projected
-setb_strike and setflt strikes, 6 conditions              1 min     1.4 min     setb_strike only, 171 s of one
-                                                                                core in six calls
-strike_baseline and spacing                               1 min     0.5 min     projected
-strike_cases, 6 conditions                                2 min     2.5 min     projected
-faults                                                    5 min     14 min      projected, merged_set_paths runs
-                                                                                strike_single again
-total of the landed stages                                          42 min      the run at commit 7e26802
-========================================================  ========  ==========  ==================================
-
-The estimate of 13 minutes for strike_edge is the architecture's. The pytest
-time rose from 39 s at commit 385ada9. The tests of the edge bench, which
-strike the known-bad cell 98 times, took 54 s of it when run alone on two
-cores after the CI run, and the rest of the rise came with the load of the
-machine.
+========================================================  ==========  ==================================
+Stage                                                     Figure      Contents of the run
+========================================================  ==========  ==================================
+venvs                                                     86 s        two virtual environments
+cells, extract, characterisation of 5 cells               65 s        characterisation 53 s
+pytest                                                    191 s       624 tests
+signoff drawn, logic, liberty, arcs of 5 cells            about 3 min from the sign-off schedule
+strike_edge, 6 conditions                                 50.2 min    6022 s of one core in six calls
+setb_strike, 6 conditions                                 2.2 min     5 calls of 46 to 54 s, one failed
+total                                                     59.4 min    the run at commit 7f7ca4b
+========================================================  ==========  ==================================
 
 2. Strike rate
 ==============
 
 Every call of strike_edge times its own ngspice runs and prints them in its
-log: one start-up transient of one unstruck copy that stops after its first
-step, eight unstruck level runs, and the struck transients of four strikes
-and one unstruck copy each. The table below gives the struck transients of
-each call in the CI run at commit 7e26802, where two calls ran at a time, each
-on one core. A copy-ns is one nanosecond simulated on one copy of the cell.
+log, together with the cost of a strike: the ngspice time of all its runs
+(the start-up transient, eight level runs, the shared operating points and
+the struck transients) divided by its strikes. The table below gives the
+calls of the run at commit 7f7ca4b, two at a time, each on one core.
 
 =======================  =======  ==========  =======  ==========  ======  ========
 Condition                Strikes  Transients  Copy-ns  ngspice, s  s per   Start-up
                                                                    strike  run, s
 =======================  =======  ==========  =======  ==========  ======  ========
-tt_3p30V_27C at -40 C    632      164         2606.9   719.8       1.14    1.30
-tt_3p30V_27C at 27 C     560      148         2318.7   762.9       1.36    1.40
-tt_3p30V_27C at 125 C    560      148         2318.7   704.2       1.26    0.40
-ss_3p00V_125C at -40 C   632      164         2606.9   773.3       1.22    0.60
-ss_3p00V_125C at 27 C    568      148         2344.9   759.3       1.34    0.40
-ss_3p00V_125C at 125 C   560      148         2318.7   604.3       1.08    0.40
+tt_3p30V_27C at -40 C    632      164         2606.9   1090.1      1.73    1.94
+tt_3p30V_27C at 27 C     560      148         2318.7   1003.5      1.79    1.73
+tt_3p30V_27C at 125 C    560      148         2318.7   948.0       1.69    0.86
+ss_3p00V_125C at -40 C   632      164         2606.9   1066.1      1.69    0.84
+ss_3p00V_125C at 27 C    568      148         2344.9   1005.6      1.77    0.94
+ss_3p00V_125C at 125 C   560      148         2318.7   909.1       1.62    1.01
 =======================  =======  ==========  =======  ==========  ======  ========
 
-The 920 struck transients took 4324 s for 14,515 copy-ns, 0.298 s of one core
-for each copy-ns with the start-up included. The six start-up runs took 0.4 to
-1.4 s, and their median of 0.5 s leaves 0.27 s for each copy-ns after it. A
-struck transient of the edge bench, 3.3 ns long with five copies, therefore
-costs about 4.7 s, or 1.2 s for each strike. The review had assumed 0.18 s for
-each copy-ns and 0.35 s of start-up. A stored-state strike of 2.7 ns in the
-same sharing costs about 4.1 s a transient, or 1.0 s a strike.
+The 3512 strikes took 6022 s, 1.71 s of one core for each strike with the
+start-up included. The figures of the bench (strikes, crossed, not crossed
+and upsets at each condition) are those of the run at commit 7e26802, which
+the flip-flop's document gives.
 
-Most of that time is spent just after the strike. In one struck transient of
-the edge bench at tt and 27 C (four strikes 0.9 ns before the rising edge),
-174 of its 241 time points fell in the 100 ps after the strike, where the
-breakpoints that keep the strike current from being stepped over hold the
-step to 0.5 to 2 ps. An unstruck run of the same length took 58 points.
+The two engines were run side by side on the same day, strike_edge at tt and
+27 C in two calls on two other cores of the machine, one with
+``VAULTFLOP_ENGINE=kit``. The prepared engine took 1011 s (1.81 s a strike)
+and the kit engine 1432 s (2.56 s a strike), a ratio of 0.71, with equal
+figures. At the speed of the run at commit 7e26802 the prepared engine would
+cost about 0.96 s a strike, above the 0.6 s that the engine was to reach.
 
-3. Projection and cuts
-======================
+3. Strike engine
+================
 
-The strike stages still to land are projected from the rate of section 2,
-four strikes and one unstruck copy to a transient, with the run counts of the
-architecture: 264 single strikes a condition (the most that the testbench
-results of the flip-flop's document show at one corner), 2,880 pair runs,
-400 runs of the search for the least upsetting neighbour charge, 290 strike
-case runs and 60 baseline runs, all at six conditions. The table below gives
-each with the characterisation of the two flip-flops at the architecture's
-estimate of 23 minutes on two cores.
+Every strike deck of the project is written and run by vaultflop/strike/
+engine.py. The instruction counts below come from ``valgrind --tool=callgrind``
+on one struck transient of the edge bench (the known-bad cell at tt and 27 C,
+Q = 0 and D = 0, four strikes 0.6 ns before the rising edge and one unstruck
+copy), which do not depend on the load of the machine. Each row adds one
+change to the row above it, except the last, which replaces the card for each
+geometry with the card for each device that landed.
 
-==================================================  ==========
-Stage                                               Wall time,
-                                                    2 cores
-==================================================  ==========
-landed stages, the run at commit 7e26802            42 min
-characterisation, 2 flip-flops at 3 corners         23 min
-block (ORFS) and OpenSTA                            3 min
-strike_single, 6 conditions                         14 min
-strike_pairs, 6 conditions                          25 min
-search for the least upsetting neighbour charge     3.4 min
-strike_baseline, spacing and setflt strikes         1.5 min
-strike_cases, 6 conditions                          2.5 min
-faults, merged_set_paths with strike_single         14 min
-total                                               128 min
-==================================================  ==========
+=========================================================  ============  =====
+Deck                                                       Instructions  Ratio
+=========================================================  ============  =====
+kit subcircuits, the deck before the engine                19.35e9       1.00
+one card for each geometry, ``option noinit``, ``save``    15.13e9       0.78
+and every copy started from a shared operating point       13.21e9       0.68
+one card for each device, shared operating point           14.17e9       0.73
+=========================================================  ============  =====
 
-The projection is more than twice the limit. The cuts below touch no row of
-the specification and are taken in this order while the measured total stays
-above 50 minutes.
+The kit's subcircuits read the model file in every instance, about 1,940
+cards for a deck of five flip-flops. With one card for each geometry the
+set-up fell from about 29 % to 8 % of the run, and the rest of the run is the
+model evaluation itself. The operating point of a struck transient took about
+128 Newton iterations of its 1001, and started from the operating point of one
+unstruck copy, which the prepared engine runs once for each state, edge and
+condition, it takes about ten.
 
-1. Constraint tables of 2 by 2 in place of 3 by 3 for both flip-flops, the
-   first of the architecture's cuts. About 3,000 of the 3,450 flip-flop runs
-   are constraint runs, and 2 by 2 needs 4 points of 9, so the cut saves
-   about 11 minutes. The 4 by 4 delay tables of the small cells, the next of
-   the architecture's cuts, save about 10 s at the measured 28 s, and shorter
-   windows are not measured yet.
-2. Breakpoints after a strike at a lower density. Halving the 174 points that
-   follow a strike makes a struck transient about a third cheaper, which
-   saves about 32 minutes over the strike stages, 12 of them in strike_edge.
-   The density must first give the same verdicts and the same lowest and
-   highest voltage of each struck net as the present one, on the schematic
-   and the known-bad cell at all six conditions. A trial with 9 breakpoints
-   in place of 39 stopped with "timestep too small" on the known-bad cell and
-   turned two passing strikes into upsets, so this cut is not taken yet.
-3. One unstruck copy for eight strikes in place of four. It removes about a
-   tenth of the copies of every strike stage, about 6 minutes after the
-   second cut, if a copy costs the same in a transient of nine copies. In a
-   timing run outside CI of single transients 0.6 ns before the rising edge
-   with Q = 0 and D = 0, nine copies took 1.05 s a copy at tt and 27 C
-   against 1.22 s in five copies, and 1.43 s against 0.86 s at ss and 125 C,
-   so the cut waits for a measurement over a whole call.
+One card for each geometry did not land. ngspice loads the devices of one card
+together, so a shared card sums the matrix in another order than the kit's
+subcircuits. At tt and 27 C before the falling edge with Q = D = 1 the
+operating point of the levels run then went through a singular matrix into
+gmin stepping, which the runner counts as a failure, where the kit's
+subcircuits converged. With a card for each device, which every copy of the
+cell shares, the 48 level runs and operating points of each netlist passed at
+all six conditions. Likewise the set-input bench, whose operating point went
+through a failed gmin step at ss and 27 C, now starts its three copies from
+the operating point of one copy and allows 1000 Newton iterations in place of
+300, which gave the same figures with the kit's subcircuits.
 
-The three cuts together are worth about 49 minutes and leave about 79
-minutes, still over the limit. The gap is an open risk of the release, and
-the strike stages that land next measure their own figures before they are
-allowed into CI. The pair scan's 2,880 runs rest on an estimate of 60 pairs
-a state, which the layout will replace.
+The engine's validation set (204 strikes, the engine validation document)
+compares the prepared engine with the kit's subcircuits on fixed netlists: no
+verdict changed, and the struck nets' extremes and the glitch widths agreed
+to within 0.01 uV and 1 fs. The further savings below were not taken:
 
-4. Characterisation
+* Many decks in one ngspice process, so that the models are read once. The
+  set-up is now under a tenth of a struck transient, so it can save no more
+  than that, and it was not tried.
+* Fewer breakpoints after the strike. The plan's probe found 19 in place of
+  39 at 0.84 of the instructions with extremes up to 2.1 mV apart, more than
+  the 1 mV that the engine's regression in CI allows, so it was not tried
+  again.
+
+4. Projection
+=============
+
+The table below recomputes the stages of the plan with the cost of a strike
+measured in section 2, once at the speed of the machine on the day of the run
+and once at the speed of the run at commit 7e26802 (0.96 s a strike). It
+counts strikes after the drain-type rule of the next issue (1,930 for
+strike_edge) and takes an extracted flip-flop at 1.2 times its schematic, as
+the plan does. The characterisation, the block and sign-off's checks of the
+other cells keep the plan's estimates.
+
+==================================================  ======  ========  ========
+Stage                                               Runs    At 1.71   At 0.96
+                                                            s, min    s, min
+==================================================  ======  ========  ========
+venvs, build and pytest, measured                           5.7       5.7
+signoff of 5 cells, measured                                3         3
+signoff of the four other cells and the block               10        10
+strike_edge, 6 conditions                           1,930   33.0      18.5
+setb_strike, 6 conditions, measured                         2.2       2.2
+characterisation, 2 flip-flops at 3 corners         3,000   40        40
+block (ORFS) and OpenSTA                                    3         3
+strike_single, 6 conditions                         900     15.4      8.6
+strike_setpath and strike_baseline                  400     6.8       3.8
+strike_pairs and the search for q                   2,400   41.0      23.0
+strike_cases and setflt strikes                     450     7.7       4.3
+faults                                              200     3.4       1.9
+total                                                       171       123
+==================================================  ======  ========  ========
+
+The landed stages fit in 60 minutes on two cores, just, on a slow day. The
+plan does not fit at either speed, and the strike engine alone cannot close
+the gap: it takes the strike stages to about 0.7 of their cost, where the gap
+is about half of the total. The plan's cuts (the drain-type rule, counted
+above, the characteriser's step rule and 2 by 2 constraint tables) and a
+measured rate from each stage as it lands remain the way to the limit.
+
+5. Characterisation
 ===================
 
 ``make lib`` runs as many ngspice workers as the process may use cores, two in
@@ -181,7 +198,7 @@ for the extracted cells of that commit, and 66.9 s for the extracted cells of
 commit b30342d, from before the sizing. The sizing thus adds about 8 s, and
 the rest of the rise from 46 s came with the machine on the later run.
 
-5. Studies outside CI
+6. Studies outside CI
 =====================
 
 The studies below are made while designing and committed as documents. CI

@@ -352,7 +352,9 @@ that it lists.
 The table below gives the bench on this schematic in the CI run at commit
 7e26802. No strike left Q or a storage node wrong or unsettled at any
 condition. The strikes counted apart did not cross VDD/2, and the bench time
-of each call on one core is in the budget document, section 2.
+of each call on one core is in the budget document, section 2. The CI run at
+commit 7f7ca4b, whose decks were written by the prepared strike engine, gave
+the same figures at every condition.
 
 =========  =============  =======  =======  ===========  ======
 Condition  Corner         Strikes  Crossed  Not crossed  Upsets

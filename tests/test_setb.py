@@ -311,7 +311,7 @@ def decks(condition, use):
 def test_kit_decks_keep_the_bench_options(condition):
     strike, pulse, pin = decks(condition, engine.KIT)
     for deck in (strike, pulse, pin):
-        assert deck.text.count(".options itl1=300") == 1
+        assert deck.text.count(f".options itl1={setb.OP_ITERATIONS}") == 1
         assert "option klu" not in deck.text and "save " not in deck.text
     assert "tran 1e-12 2.7e-09 0 1e-11" in strike.text
     assert "tran 1e-12 3.75e-09 0 1e-11" in pulse.text
@@ -370,3 +370,14 @@ def test_glitch_width_matches_ngspice_measure(condition, tmp_path, use):
     width = setb.low_width(wave["time"], wave["v(x)"], LEVEL)
     assert 0.2 * NS < measured < 2 * NS
     assert width == pytest.approx(measured, rel=0.002)
+
+
+# ----------------------------------------------------------------------------
+# Operating point shared by the copies
+# ----------------------------------------------------------------------------
+
+def test_point_names_follow_the_copy():
+    point = {"root0": 3.3, "leaf0": 3.0, "q0": 0.0, "other0_1": 3.2, "xff0.mx1": 0.1, "xinv0.y": 3.3,
+             "xbuf0_1.n1": 0.2, "flt0": 0.0, "vdd": 3.3, "clk": 0.0, "root10": 1.0}
+    assert setb._point_of(point, 2) == {"root2": 3.3, "leaf2": 3.0, "q2": 0.0, "other2_1": 3.2, "xff2.mx1": 0.1,
+                                        "xinv2.y": 3.3, "xbuf2_1.n1": 0.2}

@@ -28,7 +28,7 @@ def test_set_holds_every_part_of_the_validation():
     kinds = {kind: sum(1 for item in items if item.kind == kind) for kind in validation.RUNNERS}
     assert kinds["case"] == 2
     assert kinds["edge"] == 116 + 32
-    assert kinds["stored"] == 32 and kinds["setb"] == 12 and kinds["cell"] == 4
+    assert kinds["stored"] == 32 and kinds["setb"] == 18 and kinds["cell"] == 4
     assert kinds["case"] + kinds["edge"] == 150
 
 

@@ -14,6 +14,7 @@ A strike upsets the cell when Q or any of the eight storage nodes ends the
 run on the wrong side of VDD/2.
 """
 
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -60,8 +61,9 @@ BISECTIONS    = 8
 # The off stacks of the set filter leave nodes held by leakage alone. The
 # operating point gets more iterations and a start on the set lines (see
 # _initial), because otherwise it needs gmin stepping, which fails at ss 27 C
-# and which the runner counts as a failure.
-OP_ITERATIONS = 300
+# and which the runner counts as a failure. With a card for each device, 300
+# iterations were too few for one copy of the path at ss 27 C.
+OP_ITERATIONS = 1000
 
 OPTIONS = engine.Options(step=STEP, max_step=MAX_STEP, klu=False, itl1=OP_ITERATIONS, dot_itl1=True)
 
@@ -196,15 +198,66 @@ def _deck(lines: list, stop: float, files: list, paths: tuple, use: engine.Engin
     return engine.Deck(text, files, paths, use)
 
 
-def strike_deck(condition: Condition, netlists, clock, pin_farad, use: engine.Engine = None) -> engine.Deck:
-    """One copy of the path for each drain, all struck at the same time."""
+def _path(condition: Condition, netlists, k: int, clock, pin_farad) -> list:
+    """Copy k of the tree path from the root filter's output to one flip-flop."""
+    inverter, buffer = netlists.ports["vf_inv_1"], netlists.ports["vf_buf_4"]
+    leaf_load = LEAF_WIRE_FF * 1e-15 + (PINS - 1) * pin_farad
+    other_load = LEAF_WIRE_FF * 1e-15 + PINS * pin_farad
+    lines = [f"Vflt{k} flt{k} vss 0",
+             instance(f"xinv{k}", "vf_inv_1", inverter, {"Y": f"root{k}", "A": f"flt{k}", "VDD": "vdd", "VSS": "vss"}),
+             f"Croot{k} root{k} vss {ROOT_WIRE_FF}f",
+             instance(f"xbuf{k}_0", "vf_buf_4", buffer, {"X": f"leaf{k}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}),
+             f"Cleaf{k} leaf{k} vss {leaf_load:.6g}"]
+    for index in range(1, BUFFERS):
+        lines.append(instance(f"xbuf{k}_{index}", "vf_buf_4", buffer,
+                              {"X": f"other{k}_{index}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}))
+        lines.append(f"Cother{k}_{index} other{k}_{index} vss {other_load:.6g}")
+    lines.append(_flop(netlists, f"xff{k}", f"q{k}", "clk", f"leaf{k}"))
+    lines += _initial(condition, f"xff{k}", clock)
+    lines.append(f".nodeset v(root{k})={condition.vdd:g} v(xbuf{k}_0.n1)=0 v(leaf{k})={condition.vdd:g}")
+    return lines
+
+
+COPY_NAMES = re.compile(r"^(root|leaf|q)0$|^other0(_\d+)$|^(xff|xinv)0(\..+)$|^xbuf0(_\d+\..+)$")
+
+
+def _point_of(point: dict, k: int) -> dict:
+    """Node voltages of copy 0 renamed for copy k, without the shared nets."""
+    found = {}
+    for node, value in point.items():
+        match = COPY_NAMES.match(node)
+        if match:
+            word, other, instance_, inner, buffer = match.groups()
+            name = (f"{word}{k}" if word else f"other{k}{other}" if other else
+                    f"{instance_}{k}{inner}" if instance_ else f"xbuf{k}{buffer}")
+            found[name] = value
+    return found
+
+
+def point_deck(condition: Condition, netlists, clock, pin_farad, use: engine.Engine = None) -> engine.Deck:
+    """Operating point of one unstruck copy of the path, which every copy of the strike deck shares."""
+    use = use or engine.default()
+    paths = (netlists.flop, netlists.inverter, netlists.buffer)
+    lines = _opening(condition, paths, f"setb_strike: {CELL} operating point with CLK = {clock}, {condition.title}",
+                     use)
+    lines.append(f"Vclk clk vss {'{vdd}' if clock else 0}")
+    lines += _path(condition, netlists, 0, clock, pin_farad)
+
+    # An operating point ignores .ic, so the stored state is a nodeset too.
+    lines += engine.nodesets({f"xff0.{node}": level for node, level in stored_levels(condition.vdd, clock).items()
+                              if node != "q"})
+    text = "\n".join(lines + engine.point_closing(use, OPTIONS))
+    return engine.Deck(text, [], paths, use)
+
+
+def strike_deck(condition: Condition, netlists, clock, pin_farad, use: engine.Engine = None,
+                point: dict = None) -> engine.Deck:
+    """One copy of the path for each drain, all struck at the same time. A point from point_deck
+    starts every copy's operating point from that of one unstruck copy."""
     use = use or engine.default()
     paths = (netlists.flop, netlists.inverter, netlists.buffer)
     lines = _opening(condition, paths, f"setb_strike: {CELL} with CLK = {clock}, {condition.title}", use, T_STRIKE)
     lines.append(f"Vclk clk vss {'{vdd}' if clock else 0}")
-    inverter, buffer = netlists.ports["vf_inv_1"], netlists.ports["vf_buf_4"]
-    leaf_load = LEAF_WIRE_FF * 1e-15 + (PINS - 1) * pin_farad
-    other_load = LEAF_WIRE_FF * 1e-15 + PINS * pin_farad
     stop = T_STRIKE + condition.settle_ns * 1e-9
     vectors = []
 
@@ -213,21 +266,10 @@ def strike_deck(condition: Condition, netlists, clock, pin_farad, use: engine.En
     lines += engine.breakpoints(T_STRIKE + mark for mark in engine.even_marks(FINE_STEP, FINE_SPAN))
 
     for k, drain in enumerate(DRAINS):
-        lines += [f"* copy {k}: {drain.name}", f"Vflt{k} flt{k} vss 0"]
-        lines.append(instance(f"xinv{k}", "vf_inv_1", inverter,
-                              {"Y": f"root{k}", "A": f"flt{k}", "VDD": "vdd", "VSS": "vss"}))
-        lines.append(f"Croot{k} root{k} vss {ROOT_WIRE_FF}f")
-        lines.append(instance(f"xbuf{k}_0", "vf_buf_4", buffer,
-                              {"X": f"leaf{k}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}))
-        lines.append(f"Cleaf{k} leaf{k} vss {leaf_load:.6g}")
-        for index in range(1, BUFFERS):
-            lines.append(instance(f"xbuf{k}_{index}", "vf_buf_4", buffer,
-                                  {"X": f"other{k}_{index}", "A": f"root{k}", "VDD": "vdd", "VSS": "vss"}))
-            lines.append(f"Cother{k}_{index} other{k}_{index} vss {other_load:.6g}")
-        lines.append(_flop(netlists, f"xff{k}", f"q{k}", "clk", f"leaf{k}"))
-        lines += _initial(condition, f"xff{k}", clock)
-
-        lines.append(f".nodeset v(root{k})={condition.vdd:g} v(xbuf{k}_0.n1)=0 v(leaf{k})={condition.vdd:g}")
+        lines.append(f"* copy {k}: {drain.name}")
+        lines += _path(condition, netlists, k, clock, pin_farad)
+        if point:
+            lines += engine.nodesets(_point_of(point, k))
 
         node = drain.node.format(k=k)
         lines.append(strike_source(f"Bstrike{k}", node, drain.kind, f"{T_STRIKE:g}", "strike_qmax"))
@@ -381,7 +423,15 @@ def pin_capacitance(condition: Condition, netlists, folder: Path, use: engine.En
 
 def strike_state(condition: Condition, netlists, folder: Path, clock, pin_farad, use: engine.Engine = None) -> list:
     folder = Path(folder) / f"strike_clk{clock}"
-    wave = _simulate(folder, "strike", strike_deck(condition, netlists, clock, pin_farad, use))
+    use = use or engine.default()
+
+    # The copies start from the operating point of one copy, as in the edge
+    # bench, because the prepared engine sums the matrix in another order and
+    # took three copies through failed dynamic gmin stepping at ss 27 C.
+    point = None
+    if use.lean:
+        point = engine.operating_point(folder / "point", "point", point_deck(condition, netlists, clock, pin_farad, use))
+    wave = _simulate(folder, "strike", strike_deck(condition, netlists, clock, pin_farad, use, point))
     results = []
     for k, drain in enumerate(DRAINS):
         node = drain.node.format(k=k)

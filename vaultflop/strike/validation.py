@@ -116,8 +116,8 @@ def make_set() -> list:
                 items.append(Item("stored", SCHEMATIC, "tt_3p30V_27C", -40.0, str(clock), q, 1 - q, 0.0, node,
                                   "N+" if levels[node] else "P+", "stored state"))
 
-    # set-input strikes at tt -40 C and ss 125 C
-    for corner, temp in (("tt_3p30V_27C", -40.0), ("ss_3p00V_125C", 125.0)):
+    # set-input strikes at tt -40 C, ss 27 C and ss 125 C
+    for corner, temp in (("tt_3p30V_27C", -40.0), ("ss_3p00V_125C", 27.0), ("ss_3p00V_125C", 125.0)):
         for clock in (0, 1):
             for drain in ("vf_inv_1 Y, N+", "vf_buf_4 n1, P+", "vf_buf_4 X, N+"):
                 items.append(Item("setb", SCHEMATIC, corner, temp, str(clock), 0, 1, 0.0, drain.split(",")[0],
