@@ -599,10 +599,10 @@ this table with those parts.
        74.0/80.8 ps with 0. The probe's validation set held schematic
        devices of one finger at two conditions only and could not see it.
      - high
-     - The preparation keys each card on the device type, W, L, finger
-       count, pre_layout and rfmode read from each device line, writes those
-       values into the kit's own card text, and stops with the file and line
-       on a device parameter that it does not map. The validation set gains
+     - The preparation writes one card for each device, with the W, L,
+       finger count, pre_layout and rfmode of its own line written into the
+       kit's card text, and stops with the file and line on a device
+       parameter that it does not map. The validation set gains
        stored-state strikes at tt and -40 C, the set-input strikes on the
        extracted vf_inv_1 and vf_buf_4 at tt and -40 C and ss and 125 C, the
        extracted vf_buf_4 struck at its output and an inverter of two-finger

@@ -69,7 +69,7 @@ def breakpoints(times) -> list:
 @dataclass(frozen=True)
 class Engine:
     name:     str
-    prepared: bool       # one model card for each geometry, in place of the kit's subcircuits
+    prepared: bool       # one top-level model card for each device, in place of the kit's subcircuits
     lean:     bool       # save the written vectors only, no initial-value printout, shared operating point
 
 

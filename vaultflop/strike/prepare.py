@@ -1,5 +1,5 @@
 # ============================================================================
-# prepare.py  Netlists with one kit model card per device geometry
+# prepare.py  Netlists with one top-level kit model card per device
 # ============================================================================
 
 import ast
