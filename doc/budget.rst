@@ -20,6 +20,13 @@ engine. The bench now starts its copies from a shared operating point with
 more Newton iterations, as section 3 gives, and strike_edge passed at all six
 conditions with the same figures as before.
 
+The run at commit 1c6d0be, with that mend, passed in the same way on the same
+day: 3676 s together (venvs 90 s, build 75 s, check 3511 s, of which pytest
+took 222 s for 625 tests). That is 61.3 minutes, over the limit. strike_edge
+took 6208 s of one core in its six calls (51.7 minutes on two cores, 1.77 s a
+strike), and setb_strike 271 s, with the figures of the flip-flop's document
+at every condition.
+
 The machine ran ngspice more slowly on that day than on the day of the run at
 commit 7e26802, which the previous version of this document used. In a run
 of strike_edge at tt and 27 C with the kit's own subcircuits on one core, the
@@ -161,8 +168,9 @@ faults                                              200     3.4       1.9
 total                                                       171       123
 ==================================================  ======  ========  ========
 
-The landed stages fit in 60 minutes on two cores, just, on a slow day. The
-plan does not fit at either speed, and the strike engine alone cannot close
+The landed stages took 61.3 minutes on two cores in the run at commit
+1c6d0be, on a day when the machine ran ngspice about 1.9 times slower than at
+commit 7e26802. The plan does not fit at either speed, and the strike engine alone cannot close
 the gap: it takes the strike stages to about 0.7 of their cost, where the gap
 is about half of the total. The plan's cuts (the drain-type rule, counted
 above, the characteriser's step rule and 2 by 2 constraint tables) and a
