@@ -247,14 +247,8 @@ def strike_deck(condition: Condition, netlist: Path, state: State, strikes: list
 # Runs
 # ----------------------------------------------------------------------------
 
-def _simulate(folder: Path, stem: str, deck: engine.Deck) -> dict:
-    _, path, _ = engine.run(folder, stem, lambda max_step: deck)
-    waves, = engine.read(folder, deck.files, str(path))
-    return waves
-
-
 def plan(condition: Condition, netlist: Path, folder: Path, nets: list, use: engine.Engine = None) -> list:
-    waves = _simulate(Path(folder) / "levels", "levels", levels_deck(condition, netlist, nets, use))
+    waves = engine.simulate(Path(folder) / "levels", "levels", levels_deck(condition, netlist, nets, use))
 
     strikes = []
     for copy, state in enumerate(STATES):
@@ -279,7 +273,7 @@ def batches(strikes: list) -> list:
 def run_batch(condition: Condition, netlist: Path, folder: Path, state: State, number: int, strikes: list,
               use: engine.Engine = None) -> list:
     deck = strike_deck(condition, netlist, state, strikes, use)
-    waves = _simulate(Path(folder) / f"{state.label}_{number}", "strike", deck)
+    waves = engine.simulate(Path(folder) / f"{state.label}_{number}", "strike", deck)
     times = waves["time"]
     end = STRIKE_AT + condition.settle_ns * 1e-9
 

@@ -256,8 +256,7 @@ def run_case(case: Case, netlist, net=None, limits=LIMITS, runs=RUNS, use: engin
 
     folder = Path(runs) / f"{case.name}_{netlist.stem}_{net}"
     made = deck(case, netlist, net, condition, use)
-    _, path, _ = engine.run(folder, case.name, lambda max_step: made)
-    waves, = engine.read(folder, made.files, str(path))
+    waves = engine.simulate(folder, case.name, made)
     figures = measure(case, net, waves, condition.vdd)
     return figures, report(case, net, charge_fc(case, condition), figures)
 

@@ -261,6 +261,14 @@ def operating_point(folder, stem: str, deck: Deck) -> dict:
     return values
 
 
+def simulate(folder, stem: str, deck: Deck) -> dict:
+    """Waveform of a deck that writes one file, run once with its own step."""
+    folder = Path(folder)
+    _, path, _ = run(folder, stem, lambda max_step: deck)
+    waves, = read(folder, deck.files, str(path))
+    return waves
+
+
 def read(folder, files: list, where: str) -> list:
     """Waveforms of each written file, in order."""
     folder = Path(folder)

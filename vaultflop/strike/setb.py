@@ -396,16 +396,10 @@ class StrikeResult:
     highest: float
 
 
-def _simulate(folder: Path, stem: str, deck: engine.Deck) -> dict:
-    # Without a retry step the engine asks for the deck once, with its own step.
-    _, path, _ = engine.run(folder, stem, lambda max_step: deck)
-    return engine.read(folder, deck.files, str(path))[0]
-
-
 def pin_capacitance(condition: Condition, netlists, folder: Path, use: engine.Engine = None) -> float:
     """Charge into the SET_B pin over its swing, averaged over both edges."""
     folder = Path(folder) / "pin"
-    wave = _simulate(folder, "pin", pin_deck(condition, netlists, use))
+    wave = engine.simulate(folder, "pin", pin_deck(condition, netlists, use))
     current = -wave["i(vsetb)"]
     rise_start = T_STRIKE + PIN_HOLD - EDGE / 2
 
@@ -431,7 +425,7 @@ def strike_state(condition: Condition, netlists, folder: Path, clock, pin_farad,
     point = None
     if use.lean:
         point = engine.operating_point(folder / "point", "point", point_deck(condition, netlists, clock, pin_farad, use))
-    wave = _simulate(folder, "strike", strike_deck(condition, netlists, clock, pin_farad, use, point))
+    wave = engine.simulate(folder, "strike", strike_deck(condition, netlists, clock, pin_farad, use, point))
     results = []
     for k, drain in enumerate(DRAINS):
         node = drain.node.format(k=k)
@@ -450,7 +444,7 @@ def strike_state(condition: Condition, netlists, folder: Path, clock, pin_farad,
 def pulse_sets(condition: Condition, netlists, folder: Path, width, runs, use: engine.Engine = None) -> tuple:
     """Whether a SET_B pulse sets the cell, with its waveform."""
     name = f"pulse{len(runs):02d}"
-    wave = _simulate(Path(folder) / "pulse", name, pulse_deck(condition, netlists, width, f"{name}.txt", use))
+    wave = engine.simulate(Path(folder) / "pulse", name, pulse_deck(condition, netlists, width, f"{name}.txt", use))
     final = {"q": wave["v(q0)"][-1], **{n: wave[f"v(xff0.{n})"][-1] for n in STORAGE}}
     sets = bool(wrong_nodes(final, condition.vdd, 0))
     runs.append((width, sets))

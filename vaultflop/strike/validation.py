@@ -243,8 +243,7 @@ def cell_deck(path: Path, condition: Condition, item: Item, use, max_step=None) 
 def run_cell(item: Item, condition: Condition, folder: Path, use) -> Outcome:
     from vaultflop.strike.setb import low_width
     path = _path(item)
-    deck, where, _ = engine.run(folder, "cell", lambda step: cell_deck(path, condition, item, use, step))
-    wave, = engine.read(folder, deck.files, str(where))
+    wave = engine.simulate(folder, "cell", cell_deck(path, condition, item, use))
     start, lowest, highest, crossed = engine.travel(wave["time"], wave["v(out)"], CELL_STRIKE, condition.vdd)
     glitch = low_width(wave["time"], wave["v(out)"], condition.vdd / 2)
     return Outcome("pass" if wave["v(out)"][-1] > condition.vdd / 2 else "wrong", lowest, highest, glitch)
