@@ -331,7 +331,13 @@ fall    slave         31    sx1 to sx4, the sixteen slave writer stack nodes,
 
 Every net is struck 0.60 ns and 0.55 ns before the CLK midpoint, in the four
 states of Q and D with SET_B high, at the scan maximum and with each drain
-that moves the net away from its level in an unstruck run of the same state.
+that moves the net away from its level in an unstruck run of the same state,
+but only with a drain type that the net has in the netlist: N+ where the
+source or drain of an NMOS touches it, P+ where a PMOS does. A stack node
+between two NMOS of a writer is never struck as a P+ drain, nor one between
+two PMOS as an N+ drain, because neither strike can happen in the cell. The
+bench counts the strikes left out by this rule, by net and drain type, in its
+log and its table, and prints their number as edge_strikes_left_out.
 Up to four strikes of one time share a transient with an unstruck copy. Q and
 the eight storage nodes are judged 2.5 ns (strike_settle_ns) after the edge
 against the state that the edge should leave, as in the edge table, and

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from vaultflop.characterize.corners import read_corners
-from vaultflop.strike import benchtable, dicedfs_strike, engine
+from vaultflop.strike import benchtable, diffusion, dicedfs_strike, engine
 from vaultflop.strike.benchtable import TableError
 from vaultflop.strike.dicedfs_strike import BenchError, Strike, State
 
@@ -202,7 +202,33 @@ def test_figures_count_each_verdict():
     results = [dicedfs_strike.Result(strike, 0, 1, (), ()),
                dicedfs_strike.Result(strike, 0, 1, ("q",), ("mx1",)),
                dicedfs_strike.Result(strike, 0, 1, (), ("mx1",))]
-    assert dicedfs_strike.figures(results) == {"strikes": 3, "strike_upsets": 1, "strike_unsettled": 1}
+    left = [Strike(state, "wm1_n1", "P+", 0.0), Strike(state, "wm1_p1", "N+", VDD)]
+    assert dicedfs_strike.figures(results, left) == {"strikes": 3, "strike_upsets": 1, "strike_unsettled": 1,
+                                                      "strikes_left_out": 2}
+
+
+def test_plan_strikes_only_drain_types_that_each_net_has(tmp_path, monkeypatch):
+    # n1 sits between the bands in every state, so its level calls for both types
+    condition = dicedfs_strike.read_condition(environment(tmp_path)).condition
+    nets = [*dicedfs_strike.STORAGE, "n1"]
+
+    def simulate(folder, stem, deck):
+        waves = {}
+        for copy, state in enumerate(dicedfs_strike.STATES):
+            levels = state.levels()
+            for node in ["q", *nets]:
+                waves[dicedfs_strike._column(copy, node)] = np.array([VDD / 2 if node == "n1" else
+                                                                      VDD * levels[node]])
+        return waves
+    monkeypatch.setattr(dicedfs_strike.engine, "simulate", simulate)
+    types = {**{node: ("N+", "P+") for node in dicedfs_strike.STORAGE}, "n1": ("N+",)}
+    strikes, left = dicedfs_strike.plan(condition, LATCH, tmp_path, nets, types, engine.KIT)
+    assert len(strikes) == 4 * (8 + 1)
+    assert [(strike.net, strike.drain) for strike in strikes if strike.net == "n1"] == [("n1", "N+")] * 4
+    assert [(strike.net, strike.drain) for strike in left] == [("n1", "P+")] * 4
+
+    dicedfs_strike.write_left(tmp_path / "left.csv", left)
+    assert [(row["net"], row["drain"]) for row in benchtable.read_left(tmp_path / "left.csv")] == [("n1", "P+")] * 4
 
 
 def test_batches_keep_states_apart():
@@ -223,7 +249,7 @@ def test_deck_keeps_the_steps_and_options(tmp_path):
     deck = dicedfs_strike.strike_deck(condition, LATCH, strikes[0].state, strikes, engine.KIT)
     lines = deck.text.splitlines()
     assert [line for line in lines if line.startswith(("tran", "option", ".option"))] == [
-        "option numdgt=9", "tran 1e-12 2.7e-09 0 1e-11"]
+        "option numdgt=9", f"option itl1={dicedfs_strike.OP_ITERATIONS}", "tran 1e-12 2.7e-09 0 1e-11"]
     mark = next(line for line in lines if line.startswith("VMARK"))
     assert mark.startswith("VMARK mark 0 PWL(0 0 2e-10 0 2.02e-10 1 ") and mark.endswith(" 4e-10 0)")
     assert lines.count(f".include {condition.header}") == 1 and ".param strike_at = 2e-10" in lines
@@ -234,8 +260,9 @@ def test_deck_keeps_the_steps_and_options(tmp_path):
 def test_plain_latch_upsets_and_its_copy_node_recovers(tmp_path, use):
     given = dicedfs_strike.read_condition(environment(tmp_path))
     condition, folder = given.condition, given.folder
-    strikes = dicedfs_strike.plan(condition, LATCH, folder, dicedfs_strike.read_nets(LATCH), use)
-    assert len(strikes) == 4 * 8
+    types = diffusion.drain_types(LATCH, dicedfs_strike.CELL)
+    strikes, left = dicedfs_strike.plan(condition, LATCH, folder, dicedfs_strike.read_nets(LATCH), types, use)
+    assert len(strikes) == 4 * 8 and left == []
     chosen = [strike for strike in strikes if strike.state == State(q=0, clk=1) and strike.net in ("mx2", "mx4")]
     assert [(strike.net, strike.drain) for strike in chosen] == [("mx2", "N+"), ("mx4", "N+")]
 
@@ -244,6 +271,26 @@ def test_plain_latch_upsets_and_its_copy_node_recovers(tmp_path, use):
     assert set(results[0].upset) == {"mx1", "mx2", "mx3", "mx4"}
     assert results[0].lowest < -0.4
     assert (folder / "q0_clk1_0" / engine.PREPARED_NAME).exists() == use.prepared
+
+
+def test_every_copy_starts_from_the_point(tmp_path):
+    condition = dicedfs_strike.read_condition(environment(tmp_path)).condition
+    state = State(q=0, clk=1)
+    strikes = [Strike(state, "mx2", "N+", VDD), Strike(state, "mx4", "N+", VDD)]
+    point = {"x0.mx1": 0.0, "x0.mx2": 3.3, "q0": 0.0, "d": 3.3, "clk": 3.3}
+    text = dicedfs_strike.strike_deck(condition, LATCH, state, strikes, engine.PREPARED, point).text
+    for copy in range(2):
+        assert f".nodeset v(x{copy}.mx1)=0 v(x{copy}.mx2)=3.3 v(q{copy})=0" in text
+    assert "v(d)=" not in text and "v(clk)=" not in text
+
+
+@pytest.mark.parametrize("state", [State(q=0, clk=1), State(q=1, clk=0)], ids=lambda state: state.label)
+def test_point_of_a_stored_state_holds_it(tmp_path, state):
+    condition = dicedfs_strike.read_condition(environment(tmp_path)).condition
+    point = dicedfs_strike.operating_point(condition, LATCH, state, tmp_path / state.label, engine.PREPARED)
+    for node, level in state.levels().items():
+        if node != "q":
+            assert abs(point[f"x0.{node}"] - VDD * level) < 0.01 * VDD, node
 
 
 # ----------------------------------------------------------------------------
@@ -356,8 +403,9 @@ def _data(changes=None):
         values[bench][corner][name] = value
     strikes = {corner: [{"state": "q0_clk0", "net": "mx1", "drain": "N+", "result": "recovered", "nodes": ""}]
                for corner in CORNERS}
+    left = {corner: [] for corner in CORNERS}
     return {"corners": CORNERS, "netlist": Path("cells/vf_dicedfs_1.spice"), "sha256": "0" * 64,
-            "values": values, "strikes": strikes}
+            "values": values, "strikes": strikes, "left": left}
 
 
 PARAMS = {"strike_let": 37, "strike_depth_um": 2.0, "strike_tr_ps": 10, "strike_tf_ps": 200,
@@ -403,6 +451,53 @@ def test_document_lists_strikes_that_did_not_recover():
     text = benchtable.document(data, "COMMAND", PARAMS, read_corners(LIMITS))
     assert "did not recover" in text
     assert any(line.split()[:5] == ["ss_3p00V_125C", "q1_clk0", "s2", "N+", "upset"] for line in text.splitlines())
+
+
+LEFT_HEADER = "state,net,drain,before_v\n"
+
+
+def test_list_of_strikes_left_out_is_read(tmp_path):
+    path = tmp_path / "left.csv"
+    path.write_text(LEFT_HEADER + "q0_clk0,wm1_n1,P+,1.6\nq1_clk0,wm1_p1,N+,1.7\n")
+    assert [(row["net"], row["drain"]) for row in benchtable.read_left(path)] == [("wm1_n1", "P+"),
+                                                                                 ("wm1_p1", "N+")]
+    path.write_text(LEFT_HEADER)
+    assert benchtable.read_left(path) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    ("state,net\nq0_clk0,wm1_n1\n", "not the columns"),
+    (LEFT_HEADER + "q0_clk0,wm1_n1,P-,1.6\n", "cannot be read"),
+    (LEFT_HEADER + "q0_clk0,,P+,1.6\n", "cannot be read"),
+    ("", "not the columns"),
+])
+def test_garbled_list_of_strikes_left_out_fails(tmp_path, text, message):
+    path = tmp_path / "left.csv"
+    path.write_text(text)
+    with pytest.raises(TableError, match=message):
+        benchtable.read_left(path)
+
+
+def test_missing_list_of_strikes_left_out_fails(tmp_path):
+    with pytest.raises(TableError, match="no list of strikes left out"):
+        benchtable.read_left(tmp_path / "none.csv")
+
+
+def test_document_counts_the_strikes_left_out_by_net_at_each_corner():
+    data = _data()
+    data["left"]["ss_3p00V_125C"] += [{"state": "q0_clk0", "net": "wm1_n1", "drain": "P+"},
+                                      {"state": "q1_clk1", "net": "wm1_n1", "drain": "P+"},
+                                      {"state": "q0_clk0", "net": "s2_p", "drain": "N+"}]
+    data["left"][TT] += [{"state": "q0_clk0", "net": "wm1_n1", "drain": "P+"}]
+    text = benchtable.document(data, "COMMAND", PARAMS, read_corners(LIMITS))
+    rows = {tuple(line.split()[:2]): line.split()[2:] for line in text.splitlines()
+            if line.startswith(("wm1_n1 ", "s2_p "))}
+    assert rows == {("s2_p", "N+"): ["0", "1", "0"], ("wm1_n1", "P+"): ["1", "2", "0"]}
+
+
+def test_document_without_strikes_left_out_says_so():
+    text = benchtable.document(_data(), "COMMAND", PARAMS, read_corners(LIMITS))
+    assert "No strike was left out" in text
 
 
 def test_reuse_of_runs_on_another_netlist_fails(tmp_path):

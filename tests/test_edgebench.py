@@ -120,6 +120,15 @@ def test_known_bad_windows_lie_on_nets_of_their_edge():
         assert window.net in nets[window.edge], window
 
 
+def test_known_bad_windows_are_on_drain_types_their_nets_have():
+    types = edge.read_netlist(KNOWN_BAD).types
+    windows = edgebench.read_windows()
+    assert all(window.drain in types[window.net] for window in windows)
+    assert {(window.net, window.drain) for window in windows} == {
+        ("db", "N+"), ("db", "P+"), ("db_p", "P+"), ("dp", "P+"),
+        ("mx1", "P+"), ("mx2", "P+"), ("mx3", "P+"), ("mx4", "P+")}
+
+
 def test_subset_keeps_the_order_of_each_edge():
     nets = edgebench.plan(edge.read_netlist(KNOWN_BAD), ["mx4", "db", "mx1"])
     assert nets == {"rise": ("mx1", "mx4", "db"), "fall": ("mx1", "mx4")}
@@ -140,19 +149,19 @@ LATCH = """\
 {body}
 .ends
 """
-STORAGE_ROWS = "\n".join(f"M{node} {node} {partner} VSS VSS nmos" for node, partner in
+STORAGE_ROWS = "\n".join(f"M{node} {node} {partner} VSS VSS sg13_hv_nmos" for node, partner in
                          (("mx1", "mx2"), ("mx2", "mx3"), ("mx3", "mx4"), ("mx4", "mx1"),
                           ("sx1", "sx2"), ("sx2", "sx3"), ("sx3", "sx4"), ("sx4", "sx1")))
 
 
 def test_stack_behind_a_gate_is_followed_one_driver_deep(tmp_path):
     body = STORAGE_ROWS + "\n" + "\n".join([
-        "MW1 mx1 dd w1 VSS nmos",        # writer with a data copy on its gate
-        "MW2 w1 CLK VSS VSS nmos",
-        "MD1 dd D dn VSS nmos",          # driver of the data copy, with a stack node
-        "MD2 dn SET_B VSS VSS nmos",
-        "MX1 dx dn VSS VSS nmos",        # gate of the stack node only, one stage too far
-        "MQ Q sx4 VSS VSS nmos"])
+        "MW1 mx1 dd w1 VSS sg13_hv_nmos",        # writer with a data copy on its gate
+        "MW2 w1 CLK VSS VSS sg13_hv_nmos",
+        "MD1 dd D dn VSS sg13_hv_nmos",          # driver of the data copy, with a stack node
+        "MD2 dn SET_B VSS VSS sg13_hv_nmos",
+        "MX1 dx dn VSS VSS sg13_hv_nmos",        # gate of the stack node only, one stage too far
+        "MQ Q sx4 VSS VSS sg13_hv_nmos"])
     path = tmp_path / "latch.spice"
     path.write_text(LATCH.format(body=body), encoding="utf-8")
     nets = plan(path)
@@ -256,20 +265,41 @@ def strike(verdict, crossed, net="d1"):
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_count_wrong_and_unsettled_as_upsets(order):
     strikes = [strike("pass", True), strike("wrong", True), strike("unsettled", False), strike("pass", False)]
-    assert edgebench.figures(strikes[::order]) == {
+    left = [Strike("wm1_n1", "P+"), Strike("s2_p", "N+"), Strike("wm1_n1", "P+")]
+    assert edgebench.figures(strikes[::order], left) == {
         "edge_strike_upsets": 2, "edge_strikes": 4, "edge_strikes_crossed": 2,
-        "edge_strikes_not_crossed": 2, "edge_strikes_unsettled": 1}
+        "edge_strikes_not_crossed": 2, "edge_strikes_unsettled": 1, "edge_strikes_left_out": 3}
 
 
 def test_figures_of_no_strike_fail():
     with pytest.raises(BenchError, match="no strike"):
-        edgebench.figures([])
+        edgebench.figures([], [Strike("wm1_n1", "P+")])
 
 
-def test_run_that_dies_fails(tmp_path):
+def test_table_counts_strikes_left_out_by_net():
+    netlist = edge.read_netlist(SCHEMATIC)
+    condition = edge.read_conditions(LIMITS, [(TT, 27)])[0]
+    left = [Strike("s2_p", "N+"), Strike("wm1_n1", "P+"), Strike("wm1_n1", "P+")]
+    text = edgebench.table(netlist, condition, {"rise": ("wm1_n1", "s2_p")}, [strike("pass", True)], left)
+    assert "# left out, 3 strikes with a drain type that the net does not have: wm1_n1 P+ 2, s2_p N+ 1" in text
+    text = edgebench.table(netlist, condition, {"rise": ("wm1_n1",)}, [strike("pass", True)], [])
+    assert "# left out, 0 strikes with a drain type that the net does not have: none" in text
+
+
+def test_netlist_with_a_device_outside_the_kit_fails_before_any_run(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(SCHEMATIC.read_text(encoding="utf-8").replace("sg13_hv_nmos", "nokit_nmos"), encoding="utf-8")
     done = bench(write_condition(tmp_path, netlist), "--jobs", "1", "--nets", "mx1")
+    assert done.returncode == 1 and "not a transistor of the kit" in done.stderr
+    assert "edge_strike_upsets" not in done.stdout
+    assert not (tmp_path / "run" / "startup").exists()
+
+
+def test_run_that_dies_fails(tmp_path):
+    variables = write_condition(tmp_path)
+    header = Path(variables["SIGNOFF_HEADER"])
+    header.write_text(header.read_text(encoding="utf-8") + f".include {tmp_path / 'nokit.lib'}\n", encoding="utf-8")
+    done = bench(variables, "--jobs", "1", "--nets", "mx1")
     assert done.returncode == 1 and "ngspice" in done.stderr
     assert "edge_strike_upsets" not in done.stdout
 

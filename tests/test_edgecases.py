@@ -114,13 +114,36 @@ def test_net_outside_the_cell_fails(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-def test_ngspice_error_fails(tmp_path, capsys):
+# The include of a missing file reaches ngspice with the kit's subcircuits,
+# which read the netlist as it stands.
+def test_ngspice_error_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("VAULTFLOP_ENGINE", engine.KIT.name)
+    netlist = tmp_path / "vf_dicedfs_1.spice"
+    netlist.write_text(f".include {tmp_path / 'nokit.lib'}\n" + KNOWN_BAD.read_text())
+    code, figures, error = _run(tmp_path / "runs", "--netlist", str(netlist), "--case", "r24", capsys=capsys)
+    assert code == 1 and not figures
+    assert "ngspice" in error
+
+
+def test_device_outside_the_kit_fails_before_any_run(tmp_path, capsys):
     netlist = tmp_path / "vf_dicedfs_1.spice"
     netlist.write_text(KNOWN_BAD.read_text().replace("XMN_MX1 mx1 mx2 VSS VSS sg13_hv_nmos",
                                                      "XMN_MX1 mx1 mx2 VSS VSS nokit_nmos"))
     code, figures, error = _run(tmp_path / "runs", "--netlist", str(netlist), "--case", "r24", capsys=capsys)
     assert code == 1 and not figures
-    assert "ngspice" in error
+    assert "XMN_MX1 is a nokit_nmos, not a transistor of the kit" in error
+    assert not (tmp_path / "runs").exists()
+
+
+# db_p lies between PMOS only and db_n between NMOS only
+@pytest.mark.parametrize("case, net, drain", [("r23", "db_p", "N+"), ("r24", "db_n", "P+")])
+def test_strike_on_a_drain_type_that_the_net_lacks_fails_before_any_run(tmp_path, capsys, case, net, drain):
+    assert CASES[case].drain == drain
+    code, figures, error = _run(tmp_path, "--netlist", str(KNOWN_BAD), "--case", case, "--net", net,
+                                capsys=capsys)
+    assert code == 1 and not figures
+    assert f"{net} has no {drain} diffusion, so a {drain} strike on it cannot happen" in error
+    assert not list(tmp_path.iterdir())
 
 
 def test_missing_ngspice_fails(tmp_path, capsys, monkeypatch):

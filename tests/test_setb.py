@@ -297,6 +297,43 @@ def test_bisection_lower_bound_that_sets_fails():
 
 
 # ----------------------------------------------------------------------------
+# Drains that can happen
+# ----------------------------------------------------------------------------
+
+BOTH = {"vf_inv_1": {"y": ("N+", "P+")}, "vf_buf_4": {"n1": ("N+", "P+"), "x": ("N+", "P+")}}
+
+
+def test_every_drain_of_the_path_is_on_a_diffusion_of_its_type(condition):
+    netlists = setb.Netlists.find(setb.read_condition(condition), Path(condition["extracted"]))
+    assert netlists.drains == setb.DRAINS and netlists.left == ()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drain_on_a_net_without_its_type_is_left_out(order):
+    types = {**BOTH, "vf_buf_4": {"n1": ("N+",), "x": ("N+", "P+")}}
+    drains = setb.DRAINS[::order]
+    kept, left = setb.struck(types, drains)
+    assert [drain.name for drain in left] == ["vf_buf_4 n1, P+"]
+    assert [drain.name for drain in kept] == [drain.name for drain in drains if drain.name != "vf_buf_4 n1, P+"]
+
+
+def test_path_with_no_drain_of_its_type_fails():
+    types = {"vf_inv_1": {"y": ("P+",)}, "vf_buf_4": {"n1": ("N+",), "x": ("P+",)}}
+    with pytest.raises(BenchError, match="no drain of the path"):
+        setb.struck(types)
+
+
+def test_drain_of_a_cell_without_a_map_fails():
+    with pytest.raises(BenchError, match="no drain map of vf_buf_4"):
+        setb.struck({"vf_inv_1": BOTH["vf_inv_1"]})
+
+
+def test_drain_on_a_net_missing_from_its_cell_fails():
+    with pytest.raises(BenchError, match="n1 is not a net of the drain map"):
+        setb.struck({**BOTH, "vf_buf_4": {"x": ("N+", "P+")}})
+
+
+# ----------------------------------------------------------------------------
 # Decks of each engine
 # ----------------------------------------------------------------------------
 

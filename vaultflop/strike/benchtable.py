@@ -24,6 +24,7 @@ LIMITS    = "signoff/vaultflop.limits.toml"
 CELL      = "vf_dicedfs_1"
 OUTPUTS   = "build/benches"
 STRIKES   = "dicedfs_strike.csv"
+LEFT      = "dicedfs_strike_left_out.csv"
 BAND_PCT  = 10
 
 
@@ -102,14 +103,18 @@ BENCHES = (
           "Every net of the cell that is not a port is struck once in each of the four stored states "
           "(Q = 0 or 1, CLK = 0 or 1, D = !Q, SET_B high) for each direction that moves it away from its "
           "level: an N+ drain pulls a net at 1 down and a P+ drain pulls a net at 0 up, and a net that sits "
-          "between the bands is struck both ways. Each strike carries strike_qmax and is judged "
+          "between the bands is struck both ways. A net is struck only with a drain type that it has in the "
+          "netlist, N+ where the source or drain of an NMOS touches it and P+ where a PMOS does, so the "
+          "stack node between two NMOS is never struck as a P+ drain. The strikes left out by this rule "
+          "were not run and are counted apart, by net. Each strike carries strike_qmax and is judged "
           "strike_settle_ns after it. An upset leaves Q or a storage node on the wrong side of VDD/2, and "
           "an unsettled strike leaves one on the right side but off its level. A net that floats in a state, "
           "such as the stack node of a closed clocked inverter, can sit between the bands at one corner and "
           "not at another, so the count of strikes differs between corners.",
           (Figure("strikes", "strikes run"),
            Figure("strike_upsets", "strikes that upset the cell", 0),
-           Figure("strike_unsettled", "strikes that left a node off its level", 0))),
+           Figure("strike_unsettled", "strikes that left a node off its level", 0),
+           Figure("strikes_left_out", "strikes on a drain type that the net does not have, not run"))),
 )
 
 
@@ -175,6 +180,22 @@ def read_strikes(path: Path) -> list:
     return rows
 
 
+def read_left(path: Path) -> list:
+    try:
+        with open(path, newline="", encoding="utf-8") as handle:
+            reader = csv.DictReader(handle)
+            rows = list(reader)
+            columns = set(reader.fieldnames or ())
+    except FileNotFoundError:
+        raise TableError(f"no list of strikes left out {path}") from None
+    if not {"state", "net", "drain"} <= columns:
+        raise TableError(f"{path}: not the columns state, net and drain")
+    for row in rows:
+        if row["drain"] not in ("N+", "P+") or not row["net"]:
+            raise TableError(f"{path}: a row that cannot be read")
+    return rows
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -228,12 +249,17 @@ def collect(config: str, schematics: str, limits: Path, outputs: Path, rerun: bo
     values = {bench.name: parse_output(texts[bench.name], bench, corners) for bench in BENCHES}
     folder = ROOT / run_folder(texts["dicedfs_strike"])
     strikes = {corner: read_strikes(folder / "dicedfs_strike" / corner / STRIKES) for corner in corners}
+    left = {corner: read_left(folder / "dicedfs_strike" / corner / LEFT) for corner in corners}
     for corner in corners:
         printed = values["dicedfs_strike"][corner]
         upsets = sum(1 for row in strikes[corner] if row["result"] == "upset")
         if len(strikes[corner]) != printed["strikes"] or upsets != printed["strike_upsets"]:
             raise TableError(f"dicedfs_strike {corner}: the strike list does not match the printed figures")
-    return {"corners": corners, "netlist": netlist, "sha256": digest, "values": values, "strikes": strikes}
+        if len(left[corner]) != printed["strikes_left_out"]:
+            raise TableError(f"dicedfs_strike {corner}: the list of strikes left out does not match the "
+                             "printed figure")
+    return {"corners": corners, "netlist": netlist, "sha256": digest, "values": values, "strikes": strikes,
+            "left": left}
 
 
 # ----------------------------------------------------------------------------
@@ -342,6 +368,7 @@ def document(data: dict, command: str, params: dict, limits_corners: list) -> st
 
         if bench.name == "dicedfs_strike":
             parts += _strike_list(data["strikes"], corners)
+            parts += _left_list(data["left"], corners)
     return "\n".join(parts).rstrip() + "\n"
 
 
@@ -360,6 +387,25 @@ def _strike_list(strikes: dict, corners: list) -> list:
         return ["Every strike at every corner recovered to the stored state within the band.", ""]
     return ["The strikes that did not recover are listed below:", "",
             rst_table(["Corner", "State", "Net", "Drain", "Result", "Nodes"], rows), ""]
+
+
+def _left_list(left: dict, corners: list) -> list:
+    """Strikes left out, counted by net and drain type at each corner."""
+    order, counts = [], {}
+    for corner in corners:
+        for row in left[corner]:
+            key = (row["net"], row["drain"])
+            if key not in counts:
+                order.append(key)
+                counts[key] = {name: 0 for name in corners}
+            counts[key][corner] += 1
+    if not order:
+        return ["No strike was left out for a drain type that its net does not have.", ""]
+    order.sort(key=lambda key: (key[0], key[1]))
+    rows = [[net, drain, *(counts[net, drain][corner] for corner in corners)] for net, drain in order]
+    return [_paragraph("The strikes left out because the net has no diffusion of the drain type are counted "
+                       "below, over the four states, by net and drain type:"), "",
+            rst_table(["Net", "Drain", *corners], rows), ""]
 
 
 def corner_params(limits: Path, corners: list) -> dict:

@@ -4,18 +4,20 @@
 
 import argparse
 import csv
+import hashlib
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.netlist.spice import NetlistError, statements
-from vaultflop.strike import engine
+from vaultflop.strike import diffusion, engine
 from vaultflop.strike.engine import strike_source
 from vaultflop.strike.environment import BenchError, Condition, read_condition
 from vaultflop.strike.states import stored_levels
@@ -24,6 +26,7 @@ CELL    = "vf_dicedfs_1"
 PORTS   = ("Q", "D", "CLK", "SET_B", "VDD", "VSS")
 STORAGE = tuple(f"{latch}{index}" for latch in ("mx", "sx") for index in range(1, 5))
 DETAIL  = "dicedfs_strike.csv"
+LEFT    = "dicedfs_strike_left_out.csv"
 
 STRIKE_AT = 0.2e-9       # strike after the stored state is released
 STEP      = 1e-12
@@ -34,6 +37,15 @@ BAND      = 0.1          # of vdd, about each rail
 COPIES    = 4            # strikes in one transient
 
 OPTIONS   = engine.Options(step=STEP, max_step=MAX_STEP, klu=False)
+
+# The prepared engine sums the matrix in another order than the kit's
+# subcircuits, and the operating point of four struck copies at ff and -40 C
+# (Q = 0, CLK = 1) went through failed dynamic gmin stepping, which the runner
+# counts as a failure. As in the edge bench, every copy starts from the
+# operating point of one unstruck copy, with more Newton iterations. The edge
+# cases strike one copy and keep OPTIONS.
+OP_ITERATIONS = 1000
+COPY_OPTIONS  = replace(OPTIONS, itl1=OP_ITERATIONS)
 
 
 @dataclass(frozen=True)
@@ -196,6 +208,17 @@ def _column(copy: int, node: str) -> str:
     return f"v(q{copy})" if node == "q" else f"v(x{copy}.{node})"
 
 
+def copy_point(point: dict, copy: int) -> dict:
+    """Node voltages of copy 0 renamed for another copy, without the shared nets."""
+    found = {}
+    for node, value in point.items():
+        if node.startswith("x0."):
+            found[f"x{copy}.{node[3:]}"] = value
+        elif node == "q0":
+            found[f"q{copy}"] = value
+    return found
+
+
 def _copy(copy: int, d: str, clk: str, state: State) -> list:
     levels = state.levels()
     initial = " ".join(f"v(x{copy}.{node})={_level(levels[node])}" for node in STORAGE)
@@ -203,12 +226,12 @@ def _copy(copy: int, d: str, clk: str, state: State) -> list:
 
 
 def _opening(title: str, condition: Condition, netlist: Path, strike_at, use: engine.Engine) -> list:
-    lines = engine.opening(title, condition, [netlist], use, strike_at, OPTIONS)
+    lines = engine.opening(title, condition, [netlist], use, strike_at, COPY_OPTIONS)
     return lines + ["", "VDD vdd  0 {vdd}", "VSS vss  0 0", "VSB setb 0 {vdd}"]
 
 
 def _deck(lines: list, stop: float, files: list, netlist: Path, use: engine.Engine) -> engine.Deck:
-    text = "\n".join(lines + engine.closing(stop, files, use, OPTIONS))
+    text = "\n".join(lines + engine.closing(stop, files, use, COPY_OPTIONS))
     return engine.Deck(text, files, (netlist,), use)
 
 
@@ -223,8 +246,24 @@ def levels_deck(condition: Condition, netlist: Path, nets: list, use: engine.Eng
     return _deck(lines, STRIKE_AT, [("levels.txt", columns)], netlist, use)
 
 
+def point_deck(condition: Condition, netlist: Path, state: State, use: engine.Engine = None) -> engine.Deck:
+    """Operating point of one unstruck copy, which every copy of a strike deck shares at t = 0."""
+    use = use or engine.default()
+    lines = _opening(f"{CELL} operating point in state {state.label}", condition, netlist, None, use)
+    lines += [f"VD d 0 {_level(state.d)}", f"VC clk 0 {_level(state.clk)}"]
+    lines += _copy(0, "d", "clk", state)
+
+    # An operating point ignores .ic, so the stored state is a nodeset too.
+    levels = state.levels()
+    lines += engine.nodesets({f"x0.{node}": condition.vdd * levels[node] for node in STORAGE})
+    text = "\n".join(lines + engine.point_closing(use, COPY_OPTIONS))
+    return engine.Deck(text, [], (netlist,), use)
+
+
 def strike_deck(condition: Condition, netlist: Path, state: State, strikes: list,
-                use: engine.Engine = None) -> engine.Deck:
+                use: engine.Engine = None, point: dict = None) -> engine.Deck:
+    """One copy for each strike. A point from point_deck starts every copy's operating point from
+    that of one unstruck copy."""
     use = use or engine.default()
     lines = _opening(f"{CELL} strikes in state {state.label}", condition, netlist, STRIKE_AT, use)
     lines += [f"VD d 0 {_level(state.d)}", f"VC clk 0 {_level(state.clk)}"]
@@ -235,6 +274,8 @@ def strike_deck(condition: Condition, netlist: Path, state: State, strikes: list
     for copy, strike in enumerate(strikes):
         node = f"x{copy}.{strike.net}"
         lines += _copy(copy, "d", "clk", state)
+        if point:
+            lines += engine.nodesets(copy_point(point, copy))
         lines.append(strike_source(f"B{copy}", node, strike.drain, "strike_at", "strike_qmax"))
         columns += [_column(copy, name) for name in ["q", *STORAGE]]
         if strike.net not in STORAGE:
@@ -247,7 +288,9 @@ def strike_deck(condition: Condition, netlist: Path, state: State, strikes: list
 # Runs
 # ----------------------------------------------------------------------------
 
-def plan(condition: Condition, netlist: Path, folder: Path, nets: list, use: engine.Engine = None) -> list:
+def plan(condition: Condition, netlist: Path, folder: Path, nets: list, types: dict,
+         use: engine.Engine = None) -> tuple:
+    """Strikes on a drain type that each net has, and those left out because it has none."""
     waves = engine.simulate(Path(folder) / "levels", "levels", levels_deck(condition, netlist, nets, use))
 
     strikes = []
@@ -258,7 +301,7 @@ def plan(condition: Condition, netlist: Path, folder: Path, nets: list, use: eng
             raise BenchError(f"{state.label}: the stored state did not hold at {', '.join(moved)}")
         for net in nets:
             strikes += [Strike(state, net, drain, values[net]) for drain in drains(values[net], condition.vdd)]
-    return strikes
+    return diffusion.split(strikes, types)
 
 
 def batches(strikes: list) -> list:
@@ -270,9 +313,28 @@ def batches(strikes: list) -> list:
     return result
 
 
+_POINTS = {}
+_POINTS_LOCK = threading.Lock()
+
+
+def operating_point(condition: Condition, netlist: Path, state: State, folder: Path, use: engine.Engine) -> dict:
+    """Operating point of one unstruck copy, run once for each netlist, condition and state."""
+    key = (Path(netlist).resolve(), hashlib.sha256(Path(netlist).read_bytes()).hexdigest(), condition, state, use)
+    with _POINTS_LOCK:
+        entry = _POINTS.setdefault(key, [threading.Lock(), None])
+    with entry[0]:
+        if entry[1] is None:
+            entry[1] = engine.operating_point(folder, "point", point_deck(condition, netlist, state, use))
+        return entry[1]
+
+
 def run_batch(condition: Condition, netlist: Path, folder: Path, state: State, number: int, strikes: list,
               use: engine.Engine = None) -> list:
-    deck = strike_deck(condition, netlist, state, strikes, use)
+    use = use or engine.default()
+    point = None
+    if use.lean:
+        point = operating_point(condition, netlist, state, Path(folder) / f"point_{state.label}", use)
+    deck = strike_deck(condition, netlist, state, strikes, use, point)
     waves = engine.simulate(Path(folder) / f"{state.label}_{number}", "strike", deck)
     times = waves["time"]
     end = STRIKE_AT + condition.settle_ns * 1e-9
@@ -291,6 +353,14 @@ def verdict(result: Result) -> str:
     return "unsettled" if result.loose else "recovered"
 
 
+def write_left(path: Path, left: list) -> None:
+    with open(path, "w", newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["state", "net", "drain", "before_v"])
+        for strike in left:
+            writer.writerow([strike.state.label, strike.net, strike.drain, f"{strike.start:.4f}"])
+
+
 def write_detail(path: Path, results: list) -> None:
     with open(path, "w", newline="", encoding="utf-8") as handle:
         writer = csv.writer(handle)
@@ -302,12 +372,13 @@ def write_detail(path: Path, results: list) -> None:
                              " ".join(result.upset or result.loose)])
 
 
-def figures(results: list) -> dict:
+def figures(results: list, left: list) -> dict:
     verdicts = [verdict(result) for result in results]
     return {
         "strikes":          len(results),
         "strike_upsets":    verdicts.count("upset"),
         "strike_unsettled": verdicts.count("unsettled"),
+        "strikes_left_out": len(left),
     }
 
 
@@ -326,7 +397,8 @@ def main(argv=None, environ=None) -> int:
         given = read_condition(environ)
         condition, netlist, folder = given.condition, given.netlist, given.folder
         nets = read_nets(netlist)
-        strikes = plan(condition, netlist, folder, nets)
+        types = diffusion.drain_types(netlist, CELL)
+        strikes, left = plan(condition, netlist, folder, nets, types)
         runs = batches(strikes)
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             jobs = [pool.submit(run_batch, condition, netlist, folder, *run) for run in runs]
@@ -341,9 +413,12 @@ def main(argv=None, environ=None) -> int:
         return 1
 
     write_detail(folder / DETAIL, results)
+    write_left(folder / LEFT, left)
     print(f"{len(results)} strikes in {len(runs) + 1} ngspice runs, {time.monotonic() - started:.0f} s",
           file=sys.stderr)
-    for name, value in figures(results).items():
+    print(f"{len(left)} strikes left out on a drain type that the net does not have: "
+          f"{diffusion.summary(left, nets)}", file=sys.stderr)
+    for name, value in figures(results, left).items():
         print(f"{name} = {value}")
     return 0
 

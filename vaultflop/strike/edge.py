@@ -5,13 +5,13 @@
 import hashlib
 import math
 import threading
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from vaultflop.strike import engine
-from vaultflop.strike.dicedfs_strike import CELL, drains, read_nets
+from vaultflop.strike import diffusion, engine
+from vaultflop.strike.dicedfs_strike import CELL, copy_point, drains, read_nets
 from vaultflop.strike.engine import strike_source, travel
 from vaultflop.strike.environment import MODEL, BenchError, Condition, read_limits
 from vaultflop.strike.states import STORAGE, latch_levels
@@ -68,12 +68,14 @@ class Netlist:
     path:   Path
     nets:   tuple        # inside the cell, lower case, in order of first use
     sha256: str
+    types:  dict = field(hash=False, compare=False)   # net to its drain types
 
 
 def read_netlist(path) -> Netlist:
     path = Path(path)
     nets = read_nets(path)
-    return Netlist(path.resolve(), tuple(nets), hashlib.sha256(path.read_bytes()).hexdigest())
+    return Netlist(path.resolve(), tuple(nets), hashlib.sha256(path.read_bytes()).hexdigest(),
+                   diffusion.drain_types(path, CELL))
 
 
 def check_nets(netlist: Netlist, nets) -> tuple:
@@ -249,17 +251,6 @@ def _deck(lines: list, netlist: Netlist, when: Timing, files: list, use: engine.
     return engine.Deck(text, files, (netlist.path,), use, when)
 
 
-def _point_of(point: dict, copy: int) -> dict:
-    """Node voltages of copy 0 renamed for another copy, without the shared nets."""
-    found = {}
-    for node, value in point.items():
-        if node.startswith("x0."):
-            found[f"x{copy}.{node[3:]}"] = value
-        elif node == "q0":
-            found[f"q{copy}"] = value
-    return found
-
-
 def strike_deck(netlist: Netlist, condition: Condition, state: State, edge: str, offset: float,
                 strikes: list, max_step=None, use: engine.Engine = None, point: dict = None) -> engine.Deck:
     """Deck of copy 0 unstruck and one copy for each strike, with the files it writes. A point
@@ -273,7 +264,7 @@ def strike_deck(netlist: Netlist, condition: Condition, state: State, edge: str,
     for copy, strike in enumerate([None, *strikes]):
         lines += _copy(copy, state, edge, vdd)
         if point:
-            lines += engine.nodesets(_point_of(point, copy))
+            lines += engine.nodesets(copy_point(point, copy))
         nodes = ["q", *STORAGE]
         if strike is not None:
             node = f"x{copy}.{strike.net}"
@@ -338,9 +329,11 @@ class Levels:
             raise BenchError(f"the levels run does not cover {offset:+g} ns from the edge")
         return float(np.interp(offset, self.times, self.waves[net]))
 
-    def strikes(self, nets, offset: float) -> list:
-        """Strikes whose drain moves each net away from its level at edge + offset."""
-        return [Strike(net, drain) for net in nets for drain in drains(self.level(net, offset), self.vdd)]
+    def strikes(self, nets, offset: float, types: dict) -> tuple:
+        """Strikes whose drain moves each net away from its level at edge + offset, kept where the
+        net has a diffusion of that type and left out where it has none."""
+        wanted = [Strike(net, drain) for net in nets for drain in drains(self.level(net, offset), self.vdd)]
+        return diffusion.split(wanted, types)
 
 
 def gather(pool, jobs: list) -> list:

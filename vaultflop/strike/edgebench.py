@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vaultflop.characterize.ngspice import SimulationError
-from vaultflop.strike import edge, engine
+from vaultflop.strike import diffusion, edge, engine
 from vaultflop.strike.dicedfs_strike import CELL, PORTS, read_elements
 from vaultflop.strike.edge import EDGES, STATES, STORAGE
 from vaultflop.strike.environment import BenchError, read_condition as read_signoff_condition
@@ -189,6 +189,7 @@ class Tally:
     def __init__(self):
         self.kinds = {"start-up": Runs(), "levels": Runs(), "strikes": Runs()}
         self.retried = 0
+        self.left = []       # strikes on a drain type that the net does not have, not run
         self._lock = threading.Lock()
 
     def add(self, kind: str, copies: int, stop_ns: float, seconds: float) -> None:
@@ -244,7 +245,9 @@ def scan(netlist, condition, nets: dict, folder: Path, jobs: int, times=TIMES, s
             tally.retried += found.retried
             for offset in times:
                 stop = edge.timing(offset, condition.settle_ns).stop
-                for number, batch in enumerate(edge.batches(found.strikes(nets[edge_name], offset))):
+                kept, left = found.strikes(nets[edge_name], offset, netlist.types)
+                tally.left += left
+                for number, batch in enumerate(edge.batches(kept)):
                     run = folder / f"{edge_name}_{state.name}" / f"{offset:+.3f}ns_{number}"
                     jobs_list.append((_timed, tally, "strikes", len(batch) + 1, stop, edge.run_strikes, netlist,
                                       condition, state, edge_name, offset, batch, run))
@@ -272,13 +275,15 @@ def describe(strike: Strike) -> str:
             f"{strike.state.label}: {result.verdict} ({_nodes(result.wrong + result.loose)})")
 
 
-def table(netlist, condition, nets: dict, strikes: list, times=TIMES) -> str:
+def table(netlist, condition, nets: dict, strikes: list, left: list, times=TIMES) -> str:
     lines = [f"# {TABLE}  written by {GENERATOR}",
              f"# {CELL} from {netlist.path}, sha256 {netlist.sha256[:8]}",
              f"# {condition.corner.name} at {condition.corner.temp:g} C, VDD {condition.vdd:g} V, "
              f"judged {condition.settle_ns:g} ns after the edge",
              f"# times {', '.join(f'{offset:+.3f}' for offset in times)} ns from the edge"]
     lines += [f"# {edge_name} edge: {' '.join(found)}" for edge_name, found in nets.items()]
+    lines += [f"# left out, {len(left)} strikes with a drain type that the net does not have: "
+              f"{diffusion.summary(left, netlist.nets)}"]
     lines += ["",
               f"{'edge':<5}{'Q':>2}{'D':>2}{'time ns':>9}  {'net':<9}{'drain':<6}{'start V':>8}{'lowest V':>9}"
               f"{'highest V':>10}  {'crossed':<8}{'verdict':<10}nodes"]
@@ -291,7 +296,7 @@ def table(netlist, condition, nets: dict, strikes: list, times=TIMES) -> str:
     return "\n".join(lines) + "\n"
 
 
-def figures(strikes: list) -> dict:
+def figures(strikes: list, left: list) -> dict:
     if not strikes:
         raise BenchError("no strike was simulated")
     crossed = sum(1 for strike in strikes if strike.result.crossed)
@@ -299,7 +304,8 @@ def figures(strikes: list) -> dict:
             "edge_strikes":             len(strikes),
             "edge_strikes_crossed":     crossed,
             "edge_strikes_not_crossed": len(strikes) - crossed,
-            "edge_strikes_unsettled":   sum(1 for strike in strikes if strike.result.verdict == "unsettled")}
+            "edge_strikes_unsettled":   sum(1 for strike in strikes if strike.result.verdict == "unsettled"),
+            "edge_strikes_left_out":    len(left)}
 
 
 # ----------------------------------------------------------------------------
@@ -326,13 +332,13 @@ def main(environ, jobs: int, subset=None) -> int:
         nets = plan(netlist, subset)
         folder.mkdir(parents=True, exist_ok=True)
         strikes, tally = scan(netlist, condition, nets, folder, jobs)
-        values = figures(strikes)
+        values = figures(strikes, tally.left)
         each, rate = tally.rate()
     except (BenchError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    (folder / TABLE).write_text(table(netlist, condition, nets, strikes), encoding="utf-8")
+    (folder / TABLE).write_text(table(netlist, condition, nets, strikes, tally.left), encoding="utf-8")
     for strike in strikes:
         if strike.upset:
             print(f"upset: {describe(strike)}", file=sys.stderr)
@@ -344,6 +350,8 @@ def main(environ, jobs: int, subset=None) -> int:
     print(f"strike_edge: start-up {each:.3f} s a transient, {rate:.4f} s a copy-ns after it", file=sys.stderr)
     print(f"strike_edge: {tally.per_strike(len(strikes)):.3f} s of ngspice a strike with its start-up and "
           f"levels runs, {engine.default().name} engine", file=sys.stderr)
+    print(f"strike_edge: {len(tally.left)} strikes left out on a drain type that the net does not have: "
+          f"{diffusion.summary(tally.left, netlist.nets)}", file=sys.stderr)
     print(f"strike_edge: {len(strikes)} strikes, {tally.retried} transients retried, {jobs} workers, "
           f"{time.monotonic() - started:.1f} s in all", file=sys.stderr)
     return 0

@@ -12,7 +12,7 @@ import numpy as np
 
 from vaultflop.characterize.measure import MeasureError, crossing as directed_crossing
 from vaultflop.characterize.ngspice import SimulationError
-from vaultflop.strike import engine
+from vaultflop.strike import diffusion, engine
 from vaultflop.strike.dicedfs_strike import (CELL, FINE_SPAN, FINE_STEP, OPTIONS, STORAGE, loose_nodes,
                                              read_nets, wrong_nodes)
 from vaultflop.strike.engine import let_charge_fc, strike_source
@@ -252,6 +252,9 @@ def run_case(case: Case, netlist, net=None, limits=LIMITS, runs=RUNS, use: engin
     net = (net or case.net).lower()
     if net not in read_nets(netlist):
         raise BenchError(f"{netlist}: {net} is not a net inside {CELL}")
+    if not diffusion.has(diffusion.drain_types(netlist, CELL), net, case.drain):
+        raise BenchError(f"{netlist}: {net} has no {case.drain} diffusion, so a {case.drain} strike on it "
+                         "cannot happen")
     condition = read_condition(case, limits)
 
     folder = Path(runs) / f"{case.name}_{netlist.stem}_{net}"

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vaultflop.characterize.ngspice import SimulationError
-from vaultflop.strike import edge
+from vaultflop.strike import diffusion, edge
 from vaultflop.strike.engine import let_charge_fc
 from vaultflop.strike.edge import CELL, EDGES, STATES, State, Strike
 from vaultflop.strike.environment import BenchError
@@ -154,6 +154,7 @@ class Scan:
         self.retried = 0
         self.copies = 0
         self.strikes = 0
+        self.left = []       # (condition label, strike) on a drain type that the net does not have
 
     def _gather(self, jobs: list) -> list:
         return edge.gather(self.pool, jobs)
@@ -203,7 +204,9 @@ class Scan:
         groups = {}
         for (label, edge_name, state), levels in self.levels.items():
             for offset in offsets:
-                groups[label, edge_name, state, offset] = levels.strikes(self.nets, offset)
+                kept, left = levels.strikes(self.nets, offset, self.netlist.types)
+                groups[label, edge_name, state, offset] = kept
+                self.left += [(label, strike) for strike in left]
         self.run(groups)
 
         fails = {}
@@ -285,8 +288,15 @@ def summary(table: Scan) -> list:
         crossed = sum(1 for result in results if result.crossed)
         rows.append([label, condition.corner.name, len(results), crossed, len(results) - crossed,
                      sum(1 for result in results if result.verdict == "wrong"),
-                     sum(1 for result in results if result.verdict == "unsettled")])
+                     sum(1 for result in results if result.verdict == "unsettled"),
+                     sum(1 for other, _ in table.left if other == label)])
     return rows
+
+
+def left_rows(table: Scan) -> list:
+    """Net, drain and count of the grid strikes left out on a drain type that the net does not have."""
+    left = [strike for _, strike in table.left]
+    return [[net, drain, count] for net, drain, count in diffusion.counts(left, table.netlist.nets)]
 
 
 def _model(conditions) -> str:
@@ -344,7 +354,10 @@ def document(table: Scan, windows: dict, command: str, out: Path, every_net: boo
         f"the net to VSS for an N+ drain and from VDD to the net for a P+ drain, clamped once the struck "
         f"junction is forward biased. A net is struck with each drain that moves it away from its level at "
         f"the strike time in an unstruck run, N+ when it is within {edge.BAND * 100:g} % of VDD of VDD, P+ "
-        f"when it is within {edge.BAND * 100:g} % of VDD of 0, and both in between. Up to {edge.COPIES} "
+        f"when it is within {edge.BAND * 100:g} % of VDD of 0, and both in between, and only with a drain "
+        f"type that it has in the netlist: N+ where the source or drain of an NMOS touches it, P+ where a "
+        f"PMOS does. A strike that its level calls for on a drain type that the net does not have cannot "
+        f"happen in the cell, and it is left out and counted by net below. Up to {edge.COPIES} "
         f"strikes of one time share a transient with an unstruck copy, which must hold its state up to the "
         f"edge and end in the state that the edge leaves."))
     out_text.append(_paragraph(
@@ -369,10 +382,21 @@ def document(table: Scan, windows: dict, command: str, out: Path, every_net: boo
         "together, the strikes whose net crossed VDD/2 away from its level at the strike time, the "
         "strikes counted apart because their net never crossed, and the strikes that left Q or a storage "
         "node wrong or unsettled. A strike counted apart is not a pass, and the wrong and unsettled "
-        "columns count strikes of both kinds."))
-    out_text.append(rst_table(["Condition", "Corner", "Strikes", "Crossed", "Not crossed", "Wrong", "Unsettled"],
-                              summary(table)))
+        "columns count strikes of both kinds. Left out counts the strikes of the grid on a drain type that "
+        "the net does not have, which were not run."))
+    out_text.append(rst_table(["Condition", "Corner", "Strikes", "Crossed", "Not crossed", "Wrong", "Unsettled",
+                               "Left out"], summary(table)))
     out_text.append("\n")
+
+    left = left_rows(table)
+    if left:
+        out_text.append(_paragraph(
+            "The strikes left out are counted below by net and drain type, over every condition, state, "
+            "edge and offset of the grid."))
+        out_text.append(rst_table(["Net", "Drain", "Left out"], left))
+        out_text.append("\n")
+    else:
+        out_text.append(_paragraph("No strike of the grid was left out."))
 
     rows = window_rows(table, windows)
     if rows:
@@ -484,6 +508,8 @@ def main(argv=None) -> int:
     rows = window_rows(table, windows)
     print(f"{table.transients} transients, {table.copies} copies ({table.strikes} struck), "
           f"{elapsed:.0f} s with {options.jobs} workers")
+    print(f"{len(table.left)} strikes left out on a drain type that the net does not have: "
+          f"{diffusion.summary([strike for _, strike in table.left], netlist.nets)}")
     for row in rows:
         print(f"window: {row.key.strike.net} {row.key.strike.drain} {row.key.edge} {row.key.state.label} "
               f"{row.key.condition}: {_end(row.window.first, row.window.early_open)} to "

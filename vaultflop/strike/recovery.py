@@ -773,7 +773,11 @@ def document(netlist: Netlist, command: str, design: Design, conditions, table: 
         f"``python -m {EDGE_GENERATOR}`` for this netlist and for the known-bad cell before the "
         f"edge repair, ``{KNOWN_BAD_NETLIST}``, which writes two master nodes from one data copy and "
         f"slave Xi from master X(i+1) alone. Each edge table carries the checksum of the netlist "
-        f"it was measured on."))
+        f"it was measured on. Both tables were made before the strike runs kept to the drain types "
+        f"that each net has, so they also struck nets with drain types that they do not have, such as "
+        f"a P+ drain on the stack node between two NMOS of a writer, which cannot happen in the cell. "
+        f"They are made again with that rule on the folded schematic. Every window of the known-bad "
+        f"cell lies on a drain type that its net has."))
     out.append(f".. include:: {EDGE_TABLE}\n\n.. include:: {KNOWN_BAD_EDGE_TABLE}\n\n")
 
     # critical pairs

@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from vaultflop.characterize.ngspice import SimulationError
-from vaultflop.strike import engine
+from vaultflop.strike import diffusion, engine
 from vaultflop.strike.engine import strike_source
 from vaultflop.strike.environment import BenchError, Condition, Signoff, read_condition
 from vaultflop.strike.states import stored_levels as logic_levels
@@ -85,14 +85,30 @@ class Drain:
     name:  str
     node:  str            # net of copy 0, {k} stands for the copy
     kind:  str            # N+ or P+
+    cell:  str            # cell whose net is struck
+    net:   str            # that net inside the cell
 
 
 # Drains on the path that can pull SET_B low while the filter output is low.
+# Each is struck only where its net has a diffusion of its type in the
+# netlist of its cell.
 DRAINS = (
-    Drain("vf_inv_1 Y, N+", "root{k}", "N+"),
-    Drain("vf_buf_4 n1, P+", "xbuf{k}_0.n1", "P+"),
-    Drain("vf_buf_4 X, N+", "leaf{k}", "N+"),
+    Drain("vf_inv_1 Y, N+", "root{k}", "N+", "vf_inv_1", "Y"),
+    Drain("vf_buf_4 n1, P+", "xbuf{k}_0.n1", "P+", "vf_buf_4", "n1"),
+    Drain("vf_buf_4 X, N+", "leaf{k}", "N+", "vf_buf_4", "X"),
 )
+
+
+def struck(types: dict, drains=DRAINS) -> tuple:
+    """Drains whose net has a diffusion of their type in their cell, and those left out."""
+    kept, left = [], []
+    for drain in drains:
+        if drain.cell not in types:
+            raise BenchError(f"no drain map of {drain.cell} for the strike on {drain.name}")
+        (kept if diffusion.has(types[drain.cell], drain.net, drain.kind) else left).append(drain)
+    if not kept:
+        raise BenchError("no drain of the path has a diffusion of its type")
+    return tuple(kept), tuple(left)
 
 
 # ----------------------------------------------------------------------------
@@ -148,6 +164,8 @@ class Netlists:
     inverter: Path
     buffer:   Path
     ports:    dict
+    drains:   tuple = DRAINS   # struck, one copy of the path each
+    left:     tuple = ()       # left out, their net has no diffusion of their type
 
     @classmethod
     def find(cls, signoff: Signoff, extracted: Path):
@@ -161,7 +179,10 @@ class Netlists:
         ports = {CELL: subckt_ports(signoff.netlist, CELL),
                  "vf_inv_1": subckt_ports(inverter, "vf_inv_1"),
                  "vf_buf_4": subckt_ports(buffer, "vf_buf_4")}
-        return cls(signoff.netlist, inverter.resolve(), buffer.resolve(), ports)
+        types = {"vf_inv_1": diffusion.drain_types(inverter, "vf_inv_1"),
+                 "vf_buf_4": diffusion.drain_types(buffer, "vf_buf_4")}
+        drains, left = struck(types)
+        return cls(signoff.netlist, inverter.resolve(), buffer.resolve(), ports, drains, left)
 
 
 # ----------------------------------------------------------------------------
@@ -265,7 +286,7 @@ def strike_deck(condition: Condition, netlists, clock, pin_farad, use: engine.En
     # clamp to small steps, while the rest of the run takes MAX_STEP.
     lines += engine.breakpoints(T_STRIKE + mark for mark in engine.even_marks(FINE_STEP, FINE_SPAN))
 
-    for k, drain in enumerate(DRAINS):
+    for k, drain in enumerate(netlists.drains):
         lines.append(f"* copy {k}: {drain.name}")
         lines += _path(condition, netlists, k, clock, pin_farad)
         if point:
@@ -427,7 +448,7 @@ def strike_state(condition: Condition, netlists, folder: Path, clock, pin_farad,
         point = engine.operating_point(folder / "point", "point", point_deck(condition, netlists, clock, pin_farad, use))
     wave = engine.simulate(folder, "strike", strike_deck(condition, netlists, clock, pin_farad, use, point))
     results = []
-    for k, drain in enumerate(DRAINS):
+    for k, drain in enumerate(netlists.drains):
         node = drain.node.format(k=k)
         final = {"q": wave[f"v(q{k})"][-1], **{n: wave[f"v(xff{k}.{n})"][-1] for n in STORAGE}}
         try:
@@ -485,6 +506,8 @@ def table(condition: Condition, netlists, strikes, pin_farad, rejection_width, s
              f"{PINS} SET_B pins and {LEAF_WIRE_FF} fF on each vf_buf_4",
              f"# SET_B pin {pin_farad * 1e15:.2f} fF, rejection {rejection_width * 1e9:.3f} ns, "
              f"S2 delay {s2_delay * 1e9:.3f} ns",
+             f"# left out, {len(netlists.left)} drains whose net has no diffusion of their type: "
+             f"{', '.join(drain.name for drain in netlists.left) or 'none'}",
              "",
              f"{'drain':<18}{'CLK':>4}{'glitch ns':>11}{'lowest V':>10}{'highest V':>11}  upset"]
     for result in strikes:
@@ -538,6 +561,9 @@ def main(environ, jobs, extracted=EXTRACTED, use: engine.Engine = None) -> int:
     print(f"margin_ns = {(rejection_width - glitch) * 1e9:.4f}")
     print(f"s2_delay_ns = {s2_delay * 1e9:.4f}")
     print(f"setb_pin_ff = {pin_farad * 1e15:.3f}")
+    print(f"left_out = {len(netlists.left)}")
+    print(f"setb_strike: {len(netlists.left)} strikes left out on a drain type that the net does not have: "
+          f"{', '.join(drain.name for drain in netlists.left) or 'none'}", file=sys.stderr)
     print(f"setb_strike: {len(strikes)} strikes, {2 + len(runs)} runs on {jobs} workers with the {use.name} "
           f"engine in {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0

@@ -72,6 +72,8 @@ The stick format and the template are described in `doc/template.rst`. All build
 
 `signoff run` runs the specification's own benches. The set-input strike bench `python -m vaultflop.strike setb` strikes the set tree of vf_csr16 in front of one vf_dicedfs_1 at the six strike conditions. Until vf_dicedfs_1 is drawn it runs on the schematic. The edge bench `python -m vaultflop.strike edge` strikes the nets of the latch that closes at each clock edge, 0.60 and 0.55 ns before it, in the four states of Q and D, and likewise runs on the schematic. Each call of either bench runs the one condition that sign-off hands it.
 
+Every strike run strikes a net only with a drain type that the net has: N+ where the source or drain of an NMOS touches it, P+ where a PMOS does, read from the netlist by `vaultflop/strike/diffusion.py`. The stack node between two NMOS of a writer is never struck as a P+ drain, because no such strike can happen in the cell. Each bench prints how many strikes it left out by this rule, by net and drain type.
+
 Every strike deck of the project is written and run by one engine, `vaultflop/strike/engine.py`. It includes a netlist prepared at run time with one top-level model card for each device of a cell, shared by every copy of the cell (`vaultflop/strike/prepare.py`), in place of the kit's subcircuits, which read the model file in every instance. Setting `VAULTFLOP_ENGINE=kit` runs the same decks on the kit's subcircuits. `.venv/bin/python -m vaultflop.strike.validation` runs the engine's validation set of `tests/cases/engine_set.csv` and writes `doc/engine_validation.rst`, the verdicts changed and the worst differences against the kit engine's results in `tests/cases/engine_reference.csv`. `--reference` makes those results again, and pytest runs a subset of the set in CI.
 
 Two more sets of runs are made while designing and are not part of CI:
