@@ -9,47 +9,41 @@ vaultflop CI budget
 CI must finish within 60 minutes on a machine of two cores, and the target is
 50 minutes. ``.ci/run`` prints the wall time of each stage and the number of
 cores it saw. The measured figures below come from one run of ``.ci/run`` on
-a fresh clone of main at commit 7f7ca4b, with an empty HOME, on this
+a fresh clone of main at commit 98668ce, with an empty HOME, on this
 project's machine restricted to two cores (``taskset -c 4,5``), on
-2026-12-21, with no other run on the machine for most of its length. Its
-three stages took 3565 s together (venvs 86 s, build 65 s, check 3414 s).
-The check stage holds pytest (191 s, 624 tests) and ``signoff run``, and the
-edge bench strike_edge takes most of the latter. The run failed, because
-setb_strike stopped at ss and 27 C on a failed gmin step of the prepared
-engine. The bench now starts its copies from a shared operating point with
-more Newton iterations, as section 3 gives, and strike_edge passed at all six
-conditions with the same figures as before.
+2026-12-21, with other runs on other cores of the machine for part of its
+length. It passed, and its three stages took 2054 s together (venvs 75 s,
+build 67 s, check 1912 s), 34.2 minutes, within the limit and the target. The
+check stage holds pytest (187 s, 692 tests) and ``signoff run``, and the edge
+bench strike_edge takes most of the latter: 1,928 strikes in 3043 s of one
+core in its six calls, 25.4 minutes on two cores.
 
-The run at commit 1c6d0be, with that mend, passed in the same way on the same
-day: 3676 s together (venvs 90 s, build 75 s, check 3511 s, of which pytest
-took 222 s for 625 tests). That is 61.3 minutes, over the limit. strike_edge
-took 6208 s of one core in its six calls (51.7 minutes on two cores, 1.77 s a
-strike), and setb_strike 271 s, with the figures of the flip-flop's document
-at every condition.
-
-The machine ran ngspice more slowly on that day than on the day of the run at
-commit 7e26802, which the previous version of this document used. In a run
-of strike_edge at tt and 27 C with the kit's own subcircuits on one core, the
-same day, a strike cost 2.56 s of ngspice, where the run at commit 7e26802
-gave 1.36 s for the same strikes. Times of different days are therefore not
-compared below, only the two engines side by side and instruction counts.
+That commit strikes a net only with a drain type that the net has (the
+architecture, section 8.3). The run at commit 648ec55, before the strike
+engine, gave strike_edge 3,512 strikes in 36 minutes on two cores, at 1.23 s
+a strike, and 1,584 of them (45 %) were on a drain type that the net does not
+have. The run at commit 1c6d0be, with the strike engine and before the rule,
+passed in 3676 s (61.3 minutes, over the limit), with the same 3,512 strikes
+in 6208 s of one core (1.77 s a strike). The machine ran ngspice at different
+speeds on different days and even within one day, so the times of these runs
+are not compared with each other; section 2 gives the two versions of the
+bench run side by side.
 
 1. Measured stages
 ==================
 
-The table below gives each stage as the run at commit 7f7ca4b measured it,
-or as an estimate where the stage is not built yet.
+The table below gives each stage as the run at commit 98668ce measured it.
 
 ========================================================  ==========  ==================================
 Stage                                                     Figure      Contents of the run
 ========================================================  ==========  ==================================
-venvs                                                     86 s        two virtual environments
-cells, extract, characterisation of 5 cells               65 s        characterisation 53 s
-pytest                                                    191 s       624 tests
+venvs                                                     75 s        two virtual environments
+cells, extract, characterisation of 5 cells               67 s        characterisation 57 s
+pytest                                                    187 s       692 tests
 signoff drawn, logic, liberty, arcs of 5 cells            about 3 min from the sign-off schedule
-strike_edge, 6 conditions                                 50.2 min    6022 s of one core in six calls
-setb_strike, 6 conditions                                 2.2 min     5 calls of 46 to 54 s, one failed
-total                                                     59.4 min    the run at commit 7f7ca4b
+strike_edge, 6 conditions                                 25.4 min    3043 s of one core in six calls
+setb_strike, 6 conditions                                 2.5 min     6 calls of 40 to 57 s
+total                                                     34.2 min    the run at commit 98668ce
 ========================================================  ==========  ==================================
 
 2. Strike rate
@@ -59,31 +53,50 @@ Every call of strike_edge times its own ngspice runs and prints them in its
 log, together with the cost of a strike: the ngspice time of all its runs
 (the start-up transient, eight level runs, the shared operating points and
 the struck transients) divided by its strikes. The table below gives the
-calls of the run at commit 7f7ca4b, two at a time, each on one core.
+calls of the run at commit 98668ce, two at a time, each on one core. Left out
+counts the strikes that the level of a net called for on a drain type that
+the net does not have, which were not run.
 
-=======================  =======  ==========  =======  ==========  ======  ========
-Condition                Strikes  Transients  Copy-ns  ngspice, s  s per   Start-up
-                                                                   strike  run, s
-=======================  =======  ==========  =======  ==========  ======  ========
-tt_3p30V_27C at -40 C    632      164         2606.9   1090.1      1.73    1.94
-tt_3p30V_27C at 27 C     560      148         2318.7   1003.5      1.79    1.73
-tt_3p30V_27C at 125 C    560      148         2318.7   948.0       1.69    0.86
-ss_3p00V_125C at -40 C   632      164         2606.9   1066.1      1.69    0.84
-ss_3p00V_125C at 27 C    568      148         2344.9   1005.6      1.77    0.94
-ss_3p00V_125C at 125 C   560      148         2318.7   909.1       1.62    1.01
-=======================  =======  ==========  =======  ==========  ======  ========
+=======================  =======  ========  ==========  =======  ==========  ======  ========
+Condition                Strikes  Left out  Transients  Copy-ns  ngspice, s  s per   Start-up
+                                                                             strike  run, s
+=======================  =======  ========  ==========  =======  ==========  ======  ========
+tt_3p30V_27C at -40 C    368      264       100         1532.7   550.7       1.50    1.82
+tt_3p30V_27C at 27 C     296      264       84          1244.5   476.1       1.61    1.64
+tt_3p30V_27C at 125 C    296      264       84          1244.5   483.1       1.63    0.86
+ss_3p00V_125C at -40 C   368      264       100         1532.7   571.0       1.55    0.87
+ss_3p00V_125C at 27 C    304      264       84          1270.7   490.9       1.61    0.96
+ss_3p00V_125C at 125 C   296      264       84          1244.5   470.5       1.59    0.55
+=======================  =======  ========  ==========  =======  ==========  ======  ========
 
-The 3512 strikes took 6022 s, 1.71 s of one core for each strike with the
-start-up included. The figures of the bench (strikes, crossed, not crossed
-and upsets at each condition) are those of the run at commit 7e26802, which
-the flip-flop's document gives.
+The 1,928 strikes took 3042 s, 1.58 s of one core for each strike with the
+start-up included, and none left Q or a storage node wrong or unsettled at any
+condition. The 1,584 strikes left out are those that the flip-flop's document
+names: at each condition 264, eight on each net of one diffusion type at its
+edge and sixteen on s2_p, which is struck at both edges. This is the hand
+count: a node between NMOS only never comes within 10 % of VDD of VDD, so its
+level calls for a P+ drain in every state, and a node between PMOS only
+likewise for an N+ drain, so each of the 16 such nets at the rising edge and
+17 at the falling edge leaves one strike out in each of the four states at
+each of the two times, 33 times 8. A test holds the count of such nets.
 
-The two engines were run side by side on the same day, strike_edge at tt and
-27 C in two calls on two other cores of the machine, one with
-``VAULTFLOP_ENGINE=kit``. The prepared engine took 1011 s (1.81 s a strike)
-and the kit engine 1432 s (2.56 s a strike), a ratio of 0.71, with equal
-figures. At the speed of the run at commit 7e26802 the prepared engine would
-cost about 0.96 s a strike, above the 0.6 s that the engine was to reach.
+The two versions of the bench ran side by side on the same day, strike_edge at
+tt and 27 C on the schematic in two calls on two other cores of the machine,
+one from commit 82db1c9, before the rule, and one from commit 98668ce. The
+earlier struck 560 times in 148 transients and took 891.1 s; the later struck
+296 times in 84 transients and took 447.0 s, with the same verdicts: no upset,
+and every kept strike crossed VDD/2. The ratio of the times is 0.50, and that
+of the strikes 0.53. The transients hold fewer strikes on average (3.5 against
+3.8), because a state and time now often leaves its last transient partly full.
+
+The run at commit 7f7ca4b, before the rule, gave its 3,512 strikes in 6022 s,
+1.71 s a strike, with the figures of the run at commit 7e26802. The two
+engines were run side by side on that day, strike_edge at tt and 27 C in two
+calls on two other cores of the machine, one with ``VAULTFLOP_ENGINE=kit``.
+The prepared engine took 1011 s (1.81 s a strike) and the kit engine 1432 s
+(2.56 s a strike), a ratio of 0.71, with equal figures. At the speed of the
+run at commit 7e26802 the prepared engine would cost about 0.96 s a strike,
+above the 0.6 s that the engine was to reach.
 
 3. Strike engine
 ================
@@ -141,40 +154,40 @@ to within 0.01 uV and 1 fs. The further savings below were not taken:
 4. Projection
 =============
 
-The table below recomputes the stages of the plan with the cost of a strike
-measured in section 2, once at the speed of the machine on the day of the run
-and once at the speed of the run at commit 7e26802 (0.96 s a strike). It
-counts strikes after the drain-type rule of the next issue (1,930 for
-strike_edge) and takes an extracted flip-flop at 1.2 times its schematic, as
-the plan does. The characterisation, the block and sign-off's checks of the
-other cells keep the plan's estimates.
+The table below recomputes the stages of the plan (the architecture, section
+11.2) with the cost of a strike measured in section 2, 1.58 s, and again at
+the 0.84 s that the plan takes for the engine. It takes an extracted
+flip-flop at 1.2 times its schematic, as the plan does, for strike_edge as for
+the strike stages not yet built. The characterisation, the block and
+sign-off's checks of the other cells keep the plan's estimates.
 
 ==================================================  ======  ========  ========
-Stage                                               Runs    At 1.71   At 0.96
+Stage                                               Runs    At 1.58   At 0.84
                                                             s, min    s, min
 ==================================================  ======  ========  ========
-venvs, build and pytest, measured                           5.7       5.7
+venvs, build and pytest, measured                           5.5       5.5
 signoff of 5 cells, measured                                3         3
 signoff of the four other cells and the block               10        10
-strike_edge, 6 conditions                           1,930   33.0      18.5
-setb_strike, 6 conditions, measured                         2.2       2.2
+strike_edge, 6 conditions, on the extracted cell    1,928   30.5      16.2
+setb_strike, 6 conditions, measured                         2.5       2.5
 characterisation, 2 flip-flops at 3 corners         3,000   40        40
 block (ORFS) and OpenSTA                                    3         3
-strike_single, 6 conditions                         900     15.4      8.6
-strike_setpath and strike_baseline                  400     6.8       3.8
-strike_pairs and the search for q                   2,400   41.0      23.0
-strike_cases and setflt strikes                     450     7.7       4.3
-faults                                              200     3.4       1.9
-total                                                       171       123
+strike_single, 6 conditions                         900     14.2      7.6
+strike_setpath and strike_baseline                  400     6.3       3.4
+strike_pairs and the search for q                   2,400   37.9      20.2
+strike_cases and setflt strikes                     450     7.1       3.8
+faults                                              200     3.2       1.7
+total                                                       163       117
 ==================================================  ======  ========  ========
 
-The landed stages took 61.3 minutes on two cores in the run at commit
-1c6d0be, on a day when the machine ran ngspice about 1.9 times slower than at
-commit 7e26802. The plan does not fit at either speed, and the strike engine alone cannot close
-the gap: it takes the strike stages to about 0.7 of their cost, where the gap
-is about half of the total. The plan's cuts (the drain-type rule, counted
-above, the characteriser's step rule and 2 by 2 constraint tables) and a
-measured rate from each stage as it lands remain the way to the limit.
+The landed stages took 34.2 minutes on two cores in the run at commit 98668ce.
+The strike_edge row is now measured with the drain-type rule, 1,928 strikes
+as the plan counted, and it takes 25.4 minutes on the schematic at this day's
+rate. The plan does not fit at either rate: the total is about 163 minutes at
+the measured rate and 117 at the plan's, where the plan found about 112. The
+remaining cuts of the plan (the characteriser's step rule and 2 by 2
+constraint tables) and a measured rate from each stage as it lands remain the
+way to the limit.
 
 5. Characterisation
 ===================
@@ -220,12 +233,12 @@ the known-bad cell and the edge bench on it, which ran on
 ============================================  ==========  =======  =========
 Study                                         Transients  Workers  Wall time
 ============================================  ==========  =======  =========
-Recovery and disturbance tables               48          3        26 min
-Testbench results, three corners              (benches)   3        21 min
+Recovery and disturbance tables               48          3        42 min
+Testbench results, three corners              (benches)   3        17 min
 setb_strike, six conditions                   (bench)     6        1.4 min
 Edge table, known-bad cell                    7300        4        143.5 min
 Edge table, vf_dicedfs_1                      8732        7        113.6 min
-strike_edge on the known-bad cell, six calls  (bench)     6        10.2 min
+strike_edge on the known-bad cell, six calls  (bench)     6        6.9 min
 ============================================  ==========  =======  =========
 
 The edge table of the known-bad cell struck 27,794 copies in its 7,300
@@ -234,7 +247,16 @@ unstruck copy in each transient. Five and ten transients, in that order, ran
 again with a 20 ps time step. The second run took 46,765 s of user time, about
 1.4 s of one core for each struck copy.
 
+The recovery tables and the testbench results were made again at commit
+98668ce, which gave the recovery document its sentence on the edge tables and
+the testbench strikes the drain-type rule. The recovery tables came out the
+same, in 42 minutes against 26 before, with up to nine other ngspice runs on
+the machine. The testbench results took 17 minutes against 21, with the
+testbench strikes at 92, 92 and 124 at the three corners in place of 232, 232
+and 264, and 140 left out at each.
+
 The edge bench was also run on the known-bad cell with its own nets at all
-six conditions, one call a condition on six cores at once. The calls took
-475 to 614 s each, and their figures are in the flip-flop's document,
-section 8.
+six conditions, one call a condition on six cores at once, at commit 98668ce
+with the drain-type rule. The calls took 370 to 411 s each, and their figures
+are in the flip-flop's document, section 8. The same calls before the rule
+took 475 to 614 s each.

@@ -356,26 +356,35 @@ that between two of its steps is not known, and the claim covers the windows
 that it lists.
 
 The table below gives the bench on this schematic in the CI run at commit
-7e26802. No strike left Q or a storage node wrong or unsettled at any
-condition. The strikes counted apart did not cross VDD/2, and the bench time
-of each call on one core is in the budget document, section 2. The CI run at
-commit 7f7ca4b, whose decks were written by the prepared strike engine, gave
-the same figures at every condition.
+98668ce, the first with the drain-type rule. No strike left Q or a storage
+node wrong or unsettled at any condition. The strikes counted apart did not
+cross VDD/2, and left out gives the strikes that the rule left out, which the
+budget document, section 2, counts by net against a hand count. The bench
+time of each call on one core is in that section too. The CI runs at commits
+7e26802 and 7f7ca4b, before the rule, struck each net with each drain type
+that its level called for: 632, 560, 560, 632, 568 and 560 strikes at the
+six conditions in the order of the table, with 496 crossed at each and no
+upset. The strikes kept are those of the earlier runs on a drain type that
+the net has, so the 264 left out at each condition are the difference: 192
+that crossed and 72 counted apart at -40 C, and 200 that crossed and 64
+counted apart at the other four conditions.
 
-=========  =============  =======  =======  ===========  ======
-Condition  Corner         Strikes  Crossed  Not crossed  Upsets
-=========  =============  =======  =======  ===========  ======
-tt -40     tt_3p30V_27C   632      496      136          0
-tt 27      tt_3p30V_27C   560      496      64           0
-tt 125     tt_3p30V_27C   560      496      64           0
-ss -40     ss_3p00V_125C  632      496      136          0
-ss 27      ss_3p00V_125C  568      496      72           0
-ss 125     ss_3p00V_125C  560      496      64           0
-=========  =============  =======  =======  ===========  ======
+=========  =============  =======  =======  ===========  ======  ========
+Condition  Corner         Strikes  Crossed  Not crossed  Upsets  Left out
+=========  =============  =======  =======  ===========  ======  ========
+tt -40     tt_3p30V_27C   368      304      64           0       264
+tt 27      tt_3p30V_27C   296      296      0            0       264
+tt 125     tt_3p30V_27C   296      296      0            0       264
+ss -40     ss_3p00V_125C  368      304      64           0       264
+ss 27      ss_3p00V_125C  304      296      8            0       264
+ss 125     ss_3p00V_125C  296      296      0            0       264
+=========  =============  =======  =======  ===========  ======  ========
 
 The bench was run outside CI on the known-bad cell with its own nets, 23 at
 each edge, at all six conditions, with the SIGNOFF variables set as sign-off
-sets them. It left exactly the upsets that the known-bad cell's edge table
-lists at the two times and no other: 30 at each condition, and 28 at 125 C,
-where dp has no window. Every struck net among them crossed VDD/2. A test of
+sets them, at commit 98668ce with the drain-type rule (276 or 296 strikes at
+each condition, and 160 left out). It left exactly the upsets that the
+known-bad cell's edge table lists at the two times and no other: 30 at each
+condition, and 28 at 125 C, where dp has no window. An earlier run, before the
+rule, left the same upsets. Every struck net among them crossed VDD/2. A test of
 CI repeats this at tt and 27 C on the nets with windows, and requires all 30.

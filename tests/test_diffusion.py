@@ -104,7 +104,7 @@ def test_netlist_that_is_not_text_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("+ XN1 Y A VSS VSS sg13_hv_nmos\n", "starts with a continuation line"),
+    ("+ XN1 Y A VSS VSS sg13_hv_nmos\n", "a continuation line opens the netlist"),
     (f".subckt {CELL} Y A VDD VSS\nXN1 Y A VSS VSS sg13_hv_nmos\n", "has no .ends"),
     (".subckt other Y A VDD VSS\n.ends\n", "0 definitions of diffusion_gates"),
     (f".subckt {CELL} Y\n.ends\n.subckt {CELL} Y\n.ends\n", "2 definitions of diffusion_gates"),

@@ -120,6 +120,22 @@ def test_known_bad_windows_lie_on_nets_of_their_edge():
         assert window.net in nets[window.edge], window
 
 
+# Hand count of edge_strikes_left_out on the schematic. A node between NMOS
+# only cannot rise to within 10 % of VDD of VDD, so its level always calls for
+# a P+ drain, and one between PMOS only always for an N+ drain. Each net of one
+# diffusion type thus leaves one strike out in every state at both times: 16
+# such nets at the rising edge and 17 at the falling edge, 264 strikes in all,
+# which each of the six calls of the bench printed in the CI run at commit
+# 98668ce.
+def test_schematic_leaves_one_strike_out_for_each_net_of_one_type_state_and_time():
+    netlist = edge.read_netlist(SCHEMATIC)
+    nets = edgebench.plan(netlist)
+    single = {edge_name: [net for net in found if len(netlist.types[net]) == 1] for edge_name, found in nets.items()}
+    assert (len(single["rise"]), len(single["fall"])) == (16, 17)
+    assert sum(map(len, single.values())) * len(edge.STATES) * len(edgebench.TIMES) == 264
+    assert not [net for found in nets.values() for net in found if not netlist.types[net]]
+
+
 def test_known_bad_windows_are_on_drain_types_their_nets_have():
     types = edge.read_netlist(KNOWN_BAD).types
     windows = edgebench.read_windows()

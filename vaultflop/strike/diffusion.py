@@ -17,6 +17,7 @@ from collections import Counter
 from pathlib import Path
 
 from vaultflop.strike.environment import BenchError
+from vaultflop.strike.prepare import _statements
 
 DRAINS      = ("N+", "P+")
 TRANSISTORS = {
@@ -27,35 +28,15 @@ TRANSISTORS = {
 }
 
 
-def _statements(text: str, path: Path) -> list:
-    """(line number, tokens) of each statement, with continuations joined and comments dropped."""
-    found = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise BenchError(f"{path}:{number}: the netlist starts with a continuation line")
-            found[-1][1].extend(line[1:].split())
-        else:
-            found.append((number, line.split()))
-    return found
-
-
-def _body(path: Path, cell: str) -> list:
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise BenchError(f"{path}: no such netlist") from None
-    except UnicodeDecodeError:
-        raise BenchError(f"{path}: not a text netlist") from None
-    statements = _statements(text, path)
+def _body(path: Path, cell: str) -> tuple:
+    """Ports of the cell and (line number, tokens) of each statement inside it."""
+    # The reader of the strike engine's preparation, which numbers the lines.
+    statements = [(number, text.split()) for number, text in _statements(path, "netlist")]
     starts = [index for index, (_, tokens) in enumerate(statements)
               if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == cell.lower()]
     if len(starts) != 1:
         raise BenchError(f"{path}: {len(starts)} definitions of {cell}, expected one")
-    number, opening = statements[starts[0]]
+    opening = statements[starts[0]][1]
     ports = [token for token in opening[2:] if "=" not in token]
     body = []
     for number, tokens in statements[starts[0] + 1:]:
