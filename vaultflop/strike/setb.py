@@ -164,8 +164,8 @@ class Netlists:
     inverter: Path
     buffer:   Path
     ports:    dict
-    drains:   tuple = DRAINS   # struck, one copy of the path each
-    left:     tuple = ()       # left out, their net has no diffusion of their type
+    drains:   tuple       # struck, one copy of the path each
+    left:     tuple       # left out, their net has no diffusion of their type
 
     @classmethod
     def find(cls, signoff: Signoff, extracted: Path):
