@@ -317,15 +317,22 @@ _POINTS = {}
 _POINTS_LOCK = threading.Lock()
 
 
-def operating_point(condition: Condition, netlist: Path, state: State, folder: Path, use: engine.Engine) -> dict:
-    """Operating point of one unstruck copy, run once for each netlist, condition and state."""
-    key = (Path(netlist).resolve(), hashlib.sha256(Path(netlist).read_bytes()).hexdigest(), condition, state, use)
+def shared_point(key: tuple, folder: Path, make) -> dict:
+    """Operating point of the deck that make() gives, run once for each key in a process, the
+    callers of one key waiting for the first."""
     with _POINTS_LOCK:
         entry = _POINTS.setdefault(key, [threading.Lock(), None])
     with entry[0]:
         if entry[1] is None:
-            entry[1] = engine.operating_point(folder, "point", point_deck(condition, netlist, state, use))
+            entry[1] = engine.operating_point(folder, "point", make())
         return entry[1]
+
+
+def operating_point(condition: Condition, netlist: Path, state: State, folder: Path, use: engine.Engine) -> dict:
+    """Operating point of one unstruck copy, run once for each netlist, condition and state."""
+    digest = hashlib.sha256(Path(netlist).read_bytes()).hexdigest()
+    key = ("stored", Path(netlist).resolve(), digest, condition, state, use)
+    return shared_point(key, folder, lambda: point_deck(condition, netlist, state, use))
 
 
 def run_batch(condition: Condition, netlist: Path, folder: Path, state: State, number: int, strikes: list,

@@ -4,14 +4,13 @@
 
 import hashlib
 import math
-import threading
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from vaultflop.strike import diffusion, engine
-from vaultflop.strike.dicedfs_strike import CELL, copy_point, drains, read_nets
+from vaultflop.strike.dicedfs_strike import CELL, copy_point, drains, read_nets, shared_point
 from vaultflop.strike.engine import strike_source, travel
 from vaultflop.strike.environment import MODEL, BenchError, Condition, read_limits
 from vaultflop.strike.states import STORAGE, latch_levels
@@ -394,20 +393,11 @@ def read_results(folder, files: list, strikes: list, condition: Condition, state
     return results
 
 
-_POINTS = {}
-_POINTS_LOCK = threading.Lock()
-
-
 def operating_point(netlist: Netlist, condition: Condition, state: State, edge: str, folder,
                     use: engine.Engine) -> dict:
     """Operating point of one unstruck copy, run once for each netlist, condition, state and edge."""
-    key = (netlist.path, netlist.sha256, condition, state, edge, use)
-    with _POINTS_LOCK:
-        entry = _POINTS.setdefault(key, [threading.Lock(), None])
-    with entry[0]:
-        if entry[1] is None:
-            entry[1] = engine.operating_point(folder, "point", point_deck(netlist, condition, state, edge, use))
-        return entry[1]
+    key = ("edge", netlist.path, netlist.sha256, condition, state, edge, use)
+    return shared_point(key, folder, lambda: point_deck(netlist, condition, state, edge, use))
 
 
 def run_strikes(netlist: Netlist, condition: Condition, state: State, edge: str, offset: float,
