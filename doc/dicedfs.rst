@@ -259,8 +259,9 @@ ss, 3.0 V  125    0       1.292    3.906      2.614   3.850   22.60
 The widest glitch at every condition comes from the strike on the vf_inv_1
 output, and it is the same with CLK at either level. The filter delay grows
 from tt at -40 C to ss at 125 C by a factor of 1.84, against 1.41 for the
-glitch, so tt at -40 C has the least margin, 1.21 ns or 2.3 times the glitch.
-The filter was sized there. Its delay adds to the SET_B to Q delay, which is
+glitch, so tt at -40 C has the least margin, 1.21 ns or 1.31 times the
+glitch. The rejection width there is 2.3 times the glitch. The filter was
+sized at this condition. Its delay adds to the SET_B to Q delay, which is
 2.6 ns at tt and 27 C (section 6).
 
 After SET_B rises, the delay line resets through its fast edges, and a short

@@ -135,7 +135,11 @@ no contact. Gates of one net that follow each other in a column share one
 straight poly line. A contacted source or drain on VDD or VSS is joined to its
 rail. A wire with a direction (input, output or inout) is a pin, and every
 Metal1 shape of a pin's net becomes the pin in GDS and LEF. Other nets keep a
-text label on Metal1 that is not a pin.
+text label on Metal1 that is not a pin. The VDD and VSS rails are pins of
+their own and their wires take no direction. The ``cell`` line must give the
+file's name, and the pins with the two rails must be exactly the ports of the
+cell's schematic ``cells/NAME.spice``, so a wire that lost its direction word
+fails the build in place of leaving a port without a pin.
 
 Gates of one net in a column share a poly line only where no other diffusion
 lies between them, so a gate never crosses a ring bar. A ring bar under a rail

@@ -3,7 +3,10 @@
 # ============================================================================
 
 import json
+import os
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -14,6 +17,8 @@ from vaultflop.characterize.corners import read_corners
 from vaultflop.strike import benchtable, diffusion, dicedfs_strike, engine
 from vaultflop.strike.benchtable import TableError
 from vaultflop.strike.dicedfs_strike import BenchError, Strike, State
+
+from setup_faults import SET_UP_FAULTS, assert_help_runs_the_bench, assert_stopped_before_ngspice, marking_ngspice, set_up_fault
 
 ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vaultflop.limits.toml"
@@ -77,6 +82,34 @@ def test_bad_settle_time_in_the_header_fails(tmp_path, settle, message):
 def test_bad_condition_exits_nonzero(tmp_path, capsys):
     assert dicedfs_strike.main([], environment(tmp_path, SIGNOFF_VDD="x")) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+def bench(variables, *arguments):
+    """The command line run with the given variables, None taking a variable out."""
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(variables)
+    environment = {name: value for name, value in environment.items() if value is not None}
+    return subprocess.run([sys.executable, "-m", "vaultflop.strike.dicedfs_strike", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("fault", SET_UP_FAULTS)
+def test_fault_of_the_set_up_stops_the_bench_before_ngspice(tmp_path, fault):
+    changes, message = set_up_fault(tmp_path, fault)
+    path, mark = marking_ngspice(tmp_path / "stub")
+    done = bench(environment(tmp_path) | changes | {"PATH": path}, "--jobs", "1")
+    assert_stopped_before_ngspice(done, message, mark)
+    assert "strikes = " not in done.stdout
+
+
+def test_bad_argument_takes_one_error_line():
+    done = bench({}, "--jobs", "0")
+    assert done.returncode == 2 and done.stderr.splitlines() == ["error: --jobs must be at least 1"]
+
+
+def test_help_gives_the_sign_off_command_and_the_variables():
+    done = bench({}, "--help")
+    assert_help_runs_the_bench(done, "signoff/benches.toml", "dicedfs_strike", "-m vaultflop.strike.dicedfs_strike")
 
 
 def test_nets_are_the_internal_ones():

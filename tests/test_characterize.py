@@ -2,7 +2,11 @@
 # test_characterize.py  Characteriser against hand figures of a switch cell
 # ============================================================================
 
+import os
 import re
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -16,6 +20,8 @@ from vaultflop.characterize.cells import CellError
 from vaultflop.characterize.corners import CornerError
 from vaultflop.characterize.logic import Function, LogicError, sense, side_states
 from vaultflop.characterize.ngspice import SimulationError
+
+from setup_faults import LIMIT_FAULTS, PLACES, assert_refused, bad_limits, unwritable, without_kit
 
 ROOT   = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vaultflop.limits.toml"
@@ -337,6 +343,14 @@ def test_bad_limits(tmp_path, pattern, replacement):
         corners.read_corners(path)
 
 
+@pytest.mark.parametrize("value", ["3", '"tt"', "[3]"])
+def test_corner_that_is_not_a_table_fails(tmp_path, value):
+    path = tmp_path / "probe.limits.toml"
+    path.write_text(f'kit = "ihp-sg13g2"\ncorner = {value}\n', encoding="utf-8")
+    with pytest.raises(CornerError, match="corner is not a list of"):
+        corners.read_corners(path)
+
+
 def test_missing_limits(tmp_path):
     with pytest.raises(CornerError):
         corners.read_corners(tmp_path / "absent.limits.toml")
@@ -389,3 +403,66 @@ def test_bad_function_of_cell(outputs):
 def test_missing_netlist(tmp_path):
     with pytest.raises(CellError):
         cells.load_cell(HAND_NAME, tmp_path / f"{HAND_NAME}.spice", HAND_FUNCTIONS)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# Every refusal comes before the first ngspice run, so the run folder holds
+# no deck and the Liberty folder no library.
+
+
+def characterise(tmp_path, limits=LIMITS, netlists=ROOT / "cells", lef=ROOT / "lef", runs=None, out=None,
+                 environ=None, extra=()):
+    runs = tmp_path / "runs" if runs is None else runs
+    out = tmp_path / "lib" if out is None else out
+    command = [sys.executable, "-m", "vaultflop.characterize", "--limits", str(limits),
+               "--netlists", str(netlists), "--lef", str(lef),
+               "--runs", str(runs), "--out", str(out), *extra, "vf_inv_1"]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ if environ is None else environ)
+
+
+@pytest.mark.parametrize("option", ["runs", "out"])
+@pytest.mark.parametrize("place", PLACES)
+def test_command_line_refuses_an_unwritable_folder(tmp_path, option, place):
+    folder = unwritable(tmp_path, place)
+    result = characterise(tmp_path, **{option: folder})
+    assert_refused(result.returncode, result.stderr, str(folder), tmp_path / "runs", tmp_path / "lib")
+
+
+@pytest.mark.parametrize("root", ["empty", "unset"])
+def test_command_line_refuses_a_missing_kit(tmp_path, root):
+    environ = without_kit(tmp_path, root)
+    result = characterise(tmp_path, environ=environ)
+    assert_refused(result.returncode, result.stderr, "PDK_ROOT", tmp_path / "runs", tmp_path / "lib")
+
+
+@pytest.mark.parametrize("kind", LIMIT_FAULTS)
+def test_command_line_refuses_bad_limits(tmp_path, kind):
+    path = bad_limits(tmp_path, kind)
+    result = characterise(tmp_path, limits=path)
+    assert_refused(result.returncode, result.stderr, str(path), tmp_path / "runs", tmp_path / "lib")
+
+
+def test_command_line_refuses_no_workers(tmp_path):
+    result = characterise(tmp_path, extra=("--jobs", "0"))
+    assert_refused(result.returncode, result.stderr, "--jobs", tmp_path / "runs", tmp_path / "lib")
+
+
+
+@pytest.mark.parametrize("kind", ["LEF a folder", "netlist not UTF-8"])
+def test_command_line_refuses_an_unreadable_netlist_or_lef(tmp_path, kind):
+    netlists, lef = tmp_path / "netlists", tmp_path / "lef"
+    netlists.mkdir()
+    lef.mkdir()
+    if kind == "LEF a folder":
+        shutil.copy(ROOT / "cells" / "vf_inv_1.spice", netlists)
+        spoilt = lef / "vf_inv_1.lef"
+        spoilt.mkdir()
+    else:
+        shutil.copy(ROOT / "lef" / "vf_inv_1.lef", lef)
+        spoilt = netlists / "vf_inv_1.spice"
+        spoilt.write_bytes(b".subckt vf_inv_1 Y A VDD VSS \xff\n")
+    result = characterise(tmp_path, netlists=netlists, lef=lef)
+    assert_refused(result.returncode, result.stderr, str(spoilt), tmp_path / "runs", tmp_path / "lib")

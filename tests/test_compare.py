@@ -3,6 +3,8 @@
 # ============================================================================
 
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,8 @@ from liberty.types import select_cell, select_pin, select_timing_table
 
 from vaultflop.views import compare
 from vaultflop.views.compare import CompareError, read
+
+from setup_faults import assert_refused, unwritable, without_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "compare_tt.lib"
@@ -88,6 +92,50 @@ def test_document_from_the_kit(tmp_path, capsys):
     assert compare.main(["--lib", str(tmp_path / "absent.lib"), "--kit-lib", str(kit_lib()),
                          "--out", str(out)]) == 1
     assert "no such Liberty file" in capsys.readouterr().err
+
+
+def derated(tmp_path, value):
+    path = tmp_path / "derated.lib"
+    path.write_text(CASE.read_text().replace('time_unit : "1ns";',
+                                             f'time_unit : "1ns";\n  slew_derate_from_library : {value};', 1))
+    return path
+
+
+def test_slew_derate_of_one_is_taken(tmp_path):
+    assert read(derated(tmp_path, "1.0")).name == read(CASE).name
+
+
+@pytest.mark.parametrize("value, message", [("1.01", "slew_derate_from_library is 1.01"),
+                                            ("fast", "gives slew_derate_from_library as 'fast'")],
+                         ids=["past one", "garbled"])
+def test_other_slew_derate_fails(tmp_path, value, message):
+    with pytest.raises(CompareError, match=message):
+        read(derated(tmp_path, value))
+
+
+# Command line
+
+def document(out, environ=None, kit=True):
+    command = [sys.executable, "-m", compare.GENERATOR, "--lib", str(CASE), "--out", str(out)]
+    if kit:
+        command += ["--kit-lib", str(CASE)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ if environ is None else environ)
+
+
+@pytest.mark.parametrize("place", ["through a file", "under proc", "a folder"])
+def test_command_line_refuses_an_unwritable_document(tmp_path, place):
+    folder = tmp_path if place == "a folder" else unwritable(tmp_path, place)
+    out = folder if place == "a folder" else folder / "kit_comparison.rst"
+    result = document(out)
+    assert_refused(result.returncode, result.stderr, str(folder))
+    assert not list(tmp_path.rglob("*.rst"))
+
+
+def test_command_line_without_a_kit_liberty_refuses_an_unset_kit(tmp_path):
+    result = document(tmp_path / "kit_comparison.rst", without_kit(tmp_path, "unset"), kit=False)
+    assert_refused(result.returncode, result.stderr, "PDK_ROOT")
+    assert not (tmp_path / "kit_comparison.rst").exists()
 
 
 # Before and after the sizing

@@ -19,6 +19,8 @@ from vaultflop.strike.edge import Result, State, Strike
 from vaultflop.strike.edgebench import Window
 from vaultflop.strike.environment import BenchError
 
+from setup_faults import SET_UP_FAULTS, assert_help_runs_the_bench, assert_stopped_before_ngspice, marking_ngspice, set_up_fault
+
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "vaultflop.limits.toml"
 SCHEMATIC = ROOT / "cells" / "vf_dicedfs_1.spice"
@@ -50,8 +52,10 @@ def write_condition(folder: Path, netlist=SCHEMATIC, temp=27.0) -> dict:
 
 
 def bench(variables, *arguments):
+    """The command line run with the given variables, None taking a variable out."""
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update(variables)
+    environment = {name: value for name, value in environment.items() if value is not None}
     return subprocess.run([sys.executable, "-m", "vaultflop.strike", "edge", *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
@@ -78,6 +82,20 @@ def test_bad_condition_fails(tmp_path, change, message):
         edgebench.read_condition(variables)
     done = bench(variables)
     assert done.returncode == 1 and message in done.stderr
+
+
+@pytest.mark.parametrize("fault", SET_UP_FAULTS)
+def test_fault_of_the_set_up_stops_the_bench_before_ngspice(tmp_path, fault):
+    changes, message = set_up_fault(tmp_path, fault)
+    path, mark = marking_ngspice(tmp_path / "stub")
+    done = bench(write_condition(tmp_path) | changes | {"PATH": path}, "--jobs", "1", "--nets", "mx1")
+    assert_stopped_before_ngspice(done, message, mark)
+    assert "edge_strike_upsets" not in done.stdout
+
+
+def test_help_gives_the_sign_off_command_and_the_variables():
+    done = bench({}, "--help")
+    assert_help_runs_the_bench(done, "signoff/vaultflop.toml", "strike_edge", "-m vaultflop.strike edge")
 
 
 def test_header_without_strike_model_fails(tmp_path):
@@ -361,6 +379,7 @@ def test_known_bad_cell_upsets_in_every_window_at_the_bench_times(tmp_path):
     upsets = {row[:5] for row in rows if row[6] != "pass"}
     assert len(expected) == 30
     assert expected <= upsets, sorted(expected - upsets, key=str)
+    assert upsets <= expected, sorted(upsets - expected, key=str)
     assert int(figures["edge_strike_upsets"]) == len(upsets)
     assert all(row[5] for row in rows if row[:5] in expected)
 

@@ -78,8 +78,6 @@ def test_r24_upsets_the_known_bad_cell(use, tmp_path, capsys, monkeypatch):
 # ----------------------------------------------------------------------------
 # Repaired cell
 # ----------------------------------------------------------------------------
-# These fail until cells/vf_dicedfs_1.spice writes each master node from a
-# data copy of its own and carries the new slave writers.
 
 @pytest.mark.parametrize("case, net", [("r23", "d1"), ("r24", "mx1")])
 def test_repaired_cell_keeps_its_state(case, net, tmp_path, capsys):

@@ -15,6 +15,8 @@ from vaultflop.netlist.devices import (HV_NMOS, IhpMosHvParams, Inout, Input, Ou
 from vaultflop.netlist.library import cell_names, load_cell, netlist_cell
 from vaultflop.netlist.spice import NetlistError, canonical, plain
 
+from setup_faults import PLACES, assert_refused, unwritable
+
 ROOT  = Path(__file__).resolve().parents[1]
 SPICE = ROOT / "cells"
 
@@ -134,6 +136,15 @@ def test_command_line_rejects_missing_cell(tmp_path):
     assert result.returncode != 0
     assert "vf_nope" in result.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("place", PLACES)
+def test_command_line_refuses_an_unwritable_folder(tmp_path, place):
+    out = unwritable(tmp_path, place)
+    result = subprocess.run([sys.executable, "-m", "vaultflop.netlist", "--fallback", "--out", str(out), "vf_inv_1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert_refused(result.returncode, result.stderr, str(out))
+    assert not list(tmp_path.rglob("*.spice"))
 
 
 def test_open_terminal_fails():

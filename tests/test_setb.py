@@ -18,6 +18,8 @@ from vaultflop.netlist.library import netlist_cell
 from vaultflop.strike import engine, setb
 from vaultflop.strike.setb import BenchError
 
+from setup_faults import SET_UP_FAULTS, assert_help_runs_the_bench, assert_stopped_before_ngspice, marking_ngspice, set_up_fault
+
 ROOT   = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "vaultflop.limits.toml"
 TT     = "tt_3p30V_27C"
@@ -55,9 +57,11 @@ def condition(tmp_path):
 
 
 def bench(variables, *arguments):
+    """The command line run with the given variables, None taking a variable out."""
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update({name: value for name, value in variables.items()
-                        if name.startswith(("SIGNOFF_", "VAULTFLOP_"))})
+                        if name.startswith(("SIGNOFF_", "VAULTFLOP_")) or name in ("PATH", "PDK_ROOT")})
+    environment = {name: value for name, value in environment.items() if value is not None}
     return subprocess.run([sys.executable, "-m", "vaultflop.strike", *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
@@ -130,6 +134,51 @@ def test_unknown_bench_fails():
     result = bench({}, "nosuchbench")
     assert result.returncode != 0
     assert "invalid choice" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Garbled netlists, read as the edge bench reads them
+# ----------------------------------------------------------------------------
+
+RANDOM_BYTES = ROOT / "tests" / "cases" / "bench_random_bytes.spice"
+
+
+def garbled(path: Path, cell: str, garble: str) -> str:
+    """The netlist at path garbled in place, and the fault that the shared reader names."""
+    lines = path.read_text(encoding="utf-8").splitlines()
+    if garble == "cut":
+        ends = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+        path.write_text("\n".join(lines[:ends // 2]) + "\n", encoding="utf-8")
+        return f"{cell} has no .ends"
+    if garble == "random":
+        shutil.copy(RANDOM_BYTES, path)
+        return "not UTF-8 text"
+    device = next(index for index, line in enumerate(lines) if line[:1].lower() == "x")
+    words = lines[device].split()
+    lines[device] = " ".join(words[:3])
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return f"element {words[0]} has too few terminals"
+
+
+@pytest.mark.parametrize("garble", ["cut", "random", "short"])
+def test_garbled_flop_netlist_gets_the_message_of_the_edge_bench(condition, garble):
+    netlist = Path(condition["SIGNOFF_NETLIST"])
+    fault = garbled(netlist, setb.CELL, garble)
+    setb_run = bench(condition, "setb", "--jobs", "1", "--extracted", condition["extracted"])
+    edge_run = bench(condition, "edge", "--jobs", "1")
+    assert setb_run.returncode == edge_run.returncode == 1
+    assert setb_run.stderr.splitlines() == [f"error: {netlist.resolve()}: {fault}"]
+    assert edge_run.stderr == setb_run.stderr
+
+
+@pytest.mark.parametrize("cell", ["vf_inv_1", "vf_buf_4"])
+@pytest.mark.parametrize("garble", ["cut", "random", "short"])
+def test_garbled_extracted_netlist_fails_as_the_flop_netlist_does(condition, cell, garble):
+    netlist = Path(condition["extracted"]) / f"{cell}.spice"
+    fault = garbled(netlist, cell, garble)
+    with pytest.raises(BenchError) as caught:
+        setb.Netlists.find(setb.read_condition(condition), Path(condition["extracted"]))
+    assert str(caught.value) == f"{netlist}: {fault}"
 
 
 # ----------------------------------------------------------------------------
@@ -418,3 +467,31 @@ def test_point_names_follow_the_copy():
              "xbuf0_1.n1": 0.2, "flt0": 0.0, "vdd": 3.3, "clk": 0.0, "root10": 1.0}
     assert setb._point_of(point, 2) == {"root2": 3.3, "leaf2": 3.0, "q2": 0.0, "other2_1": 3.2, "xff2.mx1": 0.1,
                                         "xinv2.y": 3.3, "xbuf2_1.n1": 0.2}
+
+
+# ----------------------------------------------------------------------------
+# Faults of the set-up and the help text
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fault", SET_UP_FAULTS)
+def test_fault_of_the_set_up_stops_the_bench_before_ngspice(condition, tmp_path, fault):
+    changes, message = set_up_fault(tmp_path, fault)
+    path, mark = marking_ngspice(tmp_path / "stub")
+    done = bench({**condition, **changes, "PATH": path}, "setb", "--jobs", "1", "--extracted", condition["extracted"])
+    assert_stopped_before_ngspice(done, message, mark)
+    assert not re.search(r"^\w+ = ", done.stdout, re.M)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["setb", "--jobs", "0"], "error: --jobs must be at least 1"),
+    (["edge", "--jobs", "x"], "error: argument --jobs: invalid int value: 'x'"),
+    (["setb", "--nosuchoption"], "error: unrecognized arguments: --nosuchoption"),
+])
+def test_bad_argument_takes_one_error_line(arguments, message):
+    done = bench({}, *arguments)
+    assert done.returncode == 2 and done.stderr.splitlines() == [message]
+
+
+def test_help_gives_the_sign_off_command_and_the_variables():
+    done = bench({}, "setb", "--help")
+    assert_help_runs_the_bench(done, "signoff/vaultflop.toml", "setb_strike", "-m vaultflop.strike setb")

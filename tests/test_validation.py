@@ -2,6 +2,9 @@
 # test_validation.py  Strike engine regression against the kit's subcircuits
 # ============================================================================
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,6 +12,8 @@ import pytest
 from vaultflop.strike import engine, validation
 from vaultflop.strike.environment import BenchError
 from vaultflop.strike.validation import Difference, Item, Outcome
+
+from setup_faults import LIMIT_FAULTS, PLACES, assert_refused, bad_limits, unwritable, without_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -149,3 +154,61 @@ def test_committed_report_is_of_this_engine():
     text = validation.REPORT.read_text(encoding="utf-8")
     assert f":Engine sha256: ``{validation.engine_checksum()}``" in text
     assert ":Verdicts changed: 0" in text
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# Every refusal comes before the first ngspice run, so the run folder holds
+# no deck. No test here writes the committed report.
+
+
+def validate(tmp_path, runs=None, out=None, environ=None, extra=()):
+    runs = tmp_path / "runs" if runs is None else runs
+    out = tmp_path / "report.rst" if out is None else out
+    command = [sys.executable, "-m", validation.GENERATOR, "--runs", str(runs), "--out", str(out), *extra]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ if environ is None else environ)
+
+
+@pytest.mark.parametrize("place", PLACES)
+def test_command_line_refuses_an_unwritable_run_folder(tmp_path, place):
+    runs = unwritable(tmp_path, place)
+    result = validate(tmp_path, runs=runs)
+    assert_refused(result.returncode, result.stderr, str(runs), tmp_path / "runs")
+    assert sorted(path.name for path in tmp_path.rglob("*")) in ([], ["file"])
+
+
+@pytest.mark.parametrize("place", ["through a file", "under proc", "a folder"])
+def test_command_line_refuses_an_unwritable_report(tmp_path, place):
+    folder = tmp_path if place == "a folder" else unwritable(tmp_path, place)
+    out = folder if place == "a folder" else folder / "report.rst"
+    result = validate(tmp_path, out=out)
+    assert_refused(result.returncode, result.stderr, str(folder), tmp_path / "runs")
+
+
+@pytest.mark.parametrize("root", ["empty", "unset"])
+def test_command_line_refuses_a_missing_kit(tmp_path, root):
+    environ = without_kit(tmp_path, root)
+    result = validate(tmp_path, environ=environ)
+    assert_refused(result.returncode, result.stderr, "PDK_ROOT", tmp_path / "runs")
+    assert not (tmp_path / "report.rst").exists()
+
+
+def test_command_line_refuses_no_workers(tmp_path):
+    result = validate(tmp_path, extra=("--jobs", "0"))
+    assert_refused(result.returncode, result.stderr, "--jobs", tmp_path)
+
+
+@pytest.mark.parametrize("kind", LIMIT_FAULTS)
+def test_command_line_refuses_bad_limits(tmp_path, monkeypatch, capsys, kind):
+    path = bad_limits(tmp_path, kind)
+    monkeypatch.setattr(validation, "LIMITS", path)
+    code = validation.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "report.rst")])
+    assert_refused(code, capsys.readouterr().err, str(path), tmp_path / "runs")
+
+
+def test_command_line_refuses_a_missing_extracted_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(validation, "SETB_EXTRACTED", "build/absent")
+    code = validation.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "report.rst")])
+    assert_refused(code, capsys.readouterr().err, "build/absent", tmp_path / "runs")

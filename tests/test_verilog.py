@@ -4,11 +4,14 @@
 
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from vaultflop.views.verilog import ViewError, main, read_cells
+
+from setup_faults import PLACES, assert_refused, unwritable
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "verilog_cells.lib"
@@ -96,6 +99,15 @@ def test_arc_without_fall_table_fails(tmp_path):
     broken.write_text(text[:start] + text[text.index("\n      }\n", start) + 1 :])
     with pytest.raises(ViewError, match="cell_fall"):
         read_cells(broken)
+
+
+@pytest.mark.parametrize("place", PLACES)
+def test_command_line_refuses_an_unwritable_folder(tmp_path, place):
+    out = unwritable(tmp_path, place)
+    result = subprocess.run([sys.executable, "-m", "vaultflop.views.verilog", "--lib", str(CASE), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert_refused(result.returncode, result.stderr, str(out))
+    assert not list(tmp_path.rglob("*.v"))
 
 
 # ----------------------------------------------------------------------------

@@ -2,13 +2,14 @@
 # __main__.py  Characterise cells and write Liberty for every corner
 # ============================================================================
 
-import argparse
 import os
 import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from vaultflop import children, entry
 
 from . import arcs, liberty
 from .cells import CellError, load_cell
@@ -24,6 +25,10 @@ def lef_area(path: Path, name: str) -> float:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise CellError(f"{name}: no LEF {path}") from None
+    except UnicodeDecodeError:
+        raise CellError(f"{name}: LEF {path} is not UTF-8 text") from None
+    except OSError as error:
+        raise CellError(f"{name}: LEF {path} cannot be read: {error.strerror}") from None
     match = re.search(rf"MACRO\s+{re.escape(name)}\b.*?\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.S)
     if not match:
         raise CellError(f"{name}: {path} gives no SIZE")
@@ -37,8 +42,8 @@ def _timed(job, *args):
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description="Characterise extracted cells in ngspice and write Liberty.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description="Characterise extracted cells in ngspice and write Liberty.")
     parser.add_argument("--limits", required=True, type=Path, help="locked limits file with the corners")
     parser.add_argument("--netlists", required=True, type=Path, help="folder of CELL.spice from signoff extract")
     parser.add_argument("--lef", required=True, type=Path, help="folder of CELL.lef")
@@ -50,11 +55,15 @@ def main(argv=None) -> int:
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
 
+    # Inputs, kit and outputs
     try:
         corners = read_corners(options.limits)
         cells = [load_cell(name, options.netlists / f"{name}.spice") for name in options.cells]
         areas = {cell.name: lef_area(options.lef / f"{cell.name}.lef", cell.name) for cell in cells}
-    except (CornerError, CellError, LogicError) as error:
+        entry.kit()
+        entry.writable_folder(options.runs, "run folder --runs")
+        entry.writable_folder(options.out, "Liberty folder --out")
+    except (CornerError, CellError, LogicError, entry.EntryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -84,7 +93,6 @@ def main(argv=None) -> int:
         return 1
     wall = time.monotonic() - started
 
-    options.out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         results = {cell.name: liberty.CellResult(cell, areas[cell.name]) for cell in cells}
         runs = seconds = 0
@@ -112,4 +120,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    children.stop_on_signals()
     sys.exit(main())

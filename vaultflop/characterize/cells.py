@@ -79,6 +79,10 @@ def load_cell(name: str, netlist: Path, functions: dict = None) -> Cell:
         ports = subckt_ports(Path(netlist).read_text(encoding="utf-8"), name)
     except FileNotFoundError:
         raise CellError(f"{name}: no extracted netlist {netlist}") from None
+    except UnicodeDecodeError:
+        raise CellError(f"{name}: netlist {netlist} is not UTF-8 text") from None
+    except OSError as error:
+        raise CellError(f"{name}: netlist {netlist} cannot be read: {error.strerror}") from None
 
     outputs = {pin: Function(text) for pin, text in functions[name].items()}
     for pin in SUPPLIES:

@@ -57,6 +57,10 @@ def read_corners(path) -> list:
         data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise CornerError(f"{path}: no such limits file") from None
+    except IsADirectoryError:
+        raise CornerError(f"{path}: a folder, not a limits file") from None
+    except UnicodeDecodeError:
+        raise CornerError(f"{path}: the limits file is not UTF-8 text") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
 
@@ -65,6 +69,8 @@ def read_corners(path) -> list:
     entries = data.get("corner") or []
     if not entries:
         raise CornerError(f"{path}: no [[corner]] entries")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CornerError(f"{path}: corner is not a list of [[corner]] tables")
 
     corners = []
     for entry in entries:

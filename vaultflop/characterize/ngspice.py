@@ -5,12 +5,13 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from .corners import kit_root
+from vaultflop import children
+
+from .corners import CornerError, kit_root
 
 
 class SimulationError(RuntimeError):
@@ -30,7 +31,10 @@ def run(folder: Path, deck_name: str, deck_text: str) -> str:
 
     # The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK, and PDK
     # may name another kit in the caller's environment.
-    init = Path(kit_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        init = Path(kit_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    except CornerError as error:
+        raise SimulationError(f"{deck}: {error}") from None
     if not init.is_file():
         raise SimulationError(f"{deck}: the kit has no {init}")
     shutil.copy(init, folder / ".spiceinit")
@@ -38,8 +42,7 @@ def run(folder: Path, deck_name: str, deck_text: str) -> str:
         raise SimulationError(f"{deck}: ngspice is not on PATH")
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    result = children.run(["ngspice", "-b", deck_name], cwd=folder, env=environment)
     log = result.stdout + result.stderr
     (folder / (deck.stem + ".out")).write_text(log, encoding="utf-8")
     if result.returncode != 0:

@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from vaultflop.netlist.spice import NetlistError, statements
+
 NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 SUPPLIES = ("VDD", "VSS")
 DIRECTIONS = ("input", "output", "inout")
@@ -14,7 +16,8 @@ CLASSES = ("core", "tap", "spacer")
 
 class StickError(ValueError):
     def __init__(self, path, line, column, message):
-        super().__init__(f"{path}:{line}:{column}: {message}")
+        place = "".join(f":{value}" for value in (line, column) if value is not None)
+        super().__init__(f"{path}{place}: {message}")
         self.path, self.line, self.column = path, line, column
 
 
@@ -91,6 +94,8 @@ class Wire:
     direction: str            # pin direction, or "" for an internal wire
     line: int
     layer: int = 1            # Metal1 or Metal2
+    net_column: int = 0
+    end_column: int = 0       # where a missing direction would start
 
 
 class Via(Contact):
@@ -101,6 +106,8 @@ class Via(Contact):
 class Stick:
     path: str
     name: str = ""
+    name_line: int = 0
+    name_column: int = 0
     columns: int = None
     cell_class: str = "core"
     strips: list = field(default_factory=list)
@@ -199,12 +206,13 @@ def read(path):
     try:
         text = path.read_text()
     except OSError as error:
-        raise StickError(str(path), 0, 0, f"cannot read the stick diagram ({error.strerror})") from None
+        raise StickError(str(path), None, None, f"cannot read the stick diagram ({error.strerror})") from None
     return parse(text, path)
 
 
 def _cell(stick, line):
     stick.name = line.net(1)
+    stick.name_line, stick.name_column = line.row, line.words[1][1]
     line.end(2)
 
 
@@ -318,8 +326,11 @@ def _wire(stick, line, layer=1):
         direction = line.word(4, "pin direction")
         if direction not in DIRECTIONS:
             line.fail(4, f"the pin direction must be one of {', '.join(DIRECTIONS)}")
+        if net in SUPPLIES:
+            line.fail(4, f"{net} is a supply pin and takes no direction")
     line.end(5 if layer == 1 else 4)
-    stick.wires.append(Wire(net, column, track, direction, line.row, layer))
+    stick.wires.append(Wire(net, column, track, direction, line.row, layer,
+                            line.words[1][1], len(line.text) + 1))
 
 
 _HANDLERS = {
@@ -334,3 +345,75 @@ _HANDLERS = {
     "wire2": _wire2,
     "via": _via,
 }
+
+
+# ----------------------------------------------------------------------------
+# Pins against the schematic
+# ----------------------------------------------------------------------------
+
+def schematic_ports(path, cell):
+    """Port names of the one .subckt of the cell in a SPICE netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise StickError(str(path), None, None, f"cannot read the schematic of {cell} ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise StickError(str(path), None, None, f"the schematic of {cell} is not UTF-8 text") from None
+
+    try:
+        lines = statements(text)
+    except NetlistError as error:
+        raise StickError(str(path), None, None, str(error)) from None
+    found = [words[2:] for words in lines if words[0].lower() == ".subckt" and words[1:2] == [cell]]
+    if not found:
+        raise StickError(str(path), None, None, f"the schematic holds no .subckt {cell}")
+    if len(found) > 1:
+        raise StickError(str(path), None, None, f"the schematic holds {len(found)} .subckt {cell}")
+    words = found[0]
+    ports = []
+    for word in words:
+        if word.lower() == "params:":
+            break
+        if "=" not in word:
+            ports.append(word)
+    for port in ports:
+        if ports.count(port) > 1:
+            raise StickError(str(path), None, None, f"the .subckt {cell} lists the port {port} twice")
+    return ports
+
+
+def check_pins(stick, ports, schematic):
+    """The pins of the diagram and its rails must be the schematic's ports, no more and no fewer."""
+    pins = set(stick.pins()) | set(SUPPLIES)
+    for port in ports:
+        if port in pins:
+            continue
+        wires = [wire for wire in stick.wires if wire.net == port and wire.layer == 1]
+        if wires:
+            raise StickError(stick.path, wires[0].line, wires[0].end_column,
+                             f"port {port} of {schematic} has no pin, as no Metal1 wire of {port} "
+                             f"gives a direction")
+        raise StickError(stick.path, stick.name_line, stick.name_column,
+                         f"port {port} of {schematic} has no pin, as the diagram has no Metal1 wire of {port}")
+
+    listed = " ".join(ports)
+    for wire in stick.wires:
+        if wire.direction and wire.net not in ports:
+            raise StickError(stick.path, wire.line, wire.net_column,
+                             f"pin {wire.net} is no port of {schematic} ({listed})")
+    for supply in SUPPLIES:
+        if supply not in ports:
+            raise StickError(stick.path, stick.name_line, stick.name_column,
+                             f"the {supply} rail is a pin but no port of {schematic} ({listed})")
+
+
+def read_cell(path, schematic):
+    """A library cell's diagram, held to its file name and to the ports of its schematic."""
+    stick = read(path)
+    stem = Path(path).stem
+    if stick.name != stem:
+        raise StickError(stick.path, stick.name_line, stick.name_column,
+                         f"cell {stick.name} differs from the file name {stem}")
+    check_pins(stick, schematic_ports(schematic, stick.name), str(schematic))
+    return stick

@@ -2,16 +2,17 @@
 # __main__.py  Command line that writes the cell netlists
 # ============================================================================
 
-import argparse
 import sys
 from pathlib import Path
+
+from vaultflop import entry
 
 from .library import NetlistError, cell_names, netlist_cell
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m vaultflop.netlist",
-                                     description="Write cell schematics as SPICE netlists.")
+    parser = entry.Parser(prog="python -m vaultflop.netlist",
+                          description="Write cell schematics as SPICE netlists.")
     parser.add_argument("--out", required=True, type=Path,
                         help="folder for the CELL.spice files")
     parser.add_argument("--fallback", action="store_true",
@@ -20,15 +21,16 @@ def main(argv=None) -> int:
                         help="cells to write, default every cell in vaultflop/cells")
     args = parser.parse_args(argv)
 
-    # Netlist every cell before writing any, so that an error leaves no partial set.
+    # Netlist every cell and prove the folder before writing any, so that an
+    # error leaves no partial set.
     try:
         texts = {name: netlist_cell(name, use_hdl21=not args.fallback)
                  for name in args.cells or cell_names()}
-    except NetlistError as error:
+        entry.writable_folder(args.out, "netlist folder --out")
+    except (NetlistError, entry.EntryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    args.out.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (args.out / f"{name}.spice").write_text(text, encoding="utf-8")
     return 0

@@ -2,18 +2,18 @@
 # benchtable.py  Results table of the vf_dicedfs_1 testbenches
 # ============================================================================
 
-import argparse
 import csv
 import hashlib
 import json
 import re
 import shlex
-import subprocess
 import sys
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from vaultflop import children, entry
 from vaultflop.characterize.corners import CornerError, read_corners
 from vaultflop.strike.engine import let_charge_fc
 
@@ -207,10 +207,31 @@ def checksum(path: Path) -> str:
         raise TableError(f"no netlist {path}") from None
 
 
+def read_checksum(path) -> str:
+    """The netlist checksum that a results document names, which must be one."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such document") from None
+    found = re.findall(r"\(sha256\s+([0-9a-f]{64})\)", text)
+    if len(found) != 1:
+        raise TableError(f"{path}: the text gives {len(found)} netlist checksums instead of one")
+    return found[0]
+
+
+def check_checksum(document_path, netlist_path) -> None:
+    recorded = read_checksum(document_path)
+    actual = checksum(netlist_path)
+    if actual != recorded:
+        raise TableError(f"{document_path} was measured on a netlist with sha256 {recorded}, "
+                         f"and {netlist_path} has {actual}")
+
+
 def run_bench(bench: Bench, config: str, schematics: str, outputs: Path) -> str:
     command = ["signoff", "sim", config, bench.name, "--schematic", "-D", f"schematics={schematics}"]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        result = children.run(command, cwd=ROOT)
     except FileNotFoundError:
         raise TableError("signoff is not on PATH") from None
     text = result.stdout + result.stderr
@@ -230,8 +251,11 @@ def collect(config: str, schematics: str, limits: Path, outputs: Path, rerun: bo
     texts = {}
     if rerun:
         stamp.unlink(missing_ok=True)
-        for bench in BENCHES:
+        for number, bench in enumerate(BENCHES, start=1):
+            started = time.monotonic()
             texts[bench.name] = run_bench(bench, config, schematics, outputs)
+            print(f"benchtable: {number} of {len(BENCHES)} benches done, {bench.name} at "
+                  f"{', '.join(corners)} in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
         stamp.write_text(json.dumps({"netlist": str(netlist), "sha256": digest}), encoding="utf-8")
     else:
         try:
@@ -420,12 +444,17 @@ def corner_params(limits: Path, corners: list) -> dict:
     missing = [name for name in needed if name not in sets[0]]
     if missing:
         raise TableError(f"{limits}: no {', '.join(missing)}")
+    for name in needed:
+        try:
+            entry.positive(sets[0][name], name)
+        except entry.EntryError as error:
+            raise TableError(f"{limits}: {error}") from None
     return sets[0]
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description=f"Run the {CELL} testbenches and write their results table.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description=f"Run the {CELL} testbenches and write their results table.")
     parser.add_argument("--schematics", default="cells", help="folder of the schematic netlist")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--limits", type=Path, default=ROOT / LIMITS)
@@ -438,10 +467,15 @@ def main(argv=None) -> int:
     command = " ".join([".venv/bin/python", "-m", GENERATOR, *arguments])
     try:
         limits_corners = read_corners(options.limits)
+        params = corner_params(options.limits, [corner.name for corner in limits_corners])
+        entry.writable_file(options.out, "--out")
+        entry.writable_folder(options.outputs, "--outputs")
+        if not options.no_run:
+            entry.tool("signoff")
+            entry.kit()
         data = collect(options.config, options.schematics, options.limits, options.outputs, not options.no_run)
-        params = corner_params(options.limits, data["corners"])
         text = document(data, command, params, limits_corners)
-    except (TableError, CornerError) as error:
+    except (TableError, CornerError, entry.EntryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     options.out.write_text(text, encoding="utf-8")
@@ -449,4 +483,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    children.stop_on_signals()
     sys.exit(main())

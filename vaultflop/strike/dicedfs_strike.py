@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from vaultflop import children, entry
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.netlist.spice import NetlistError, statements
 from vaultflop.strike import diffusion, engine
@@ -104,14 +105,16 @@ def _element_nets(tokens) -> list:
     raise BenchError(f"element {tokens[0]} is of a kind that this bench does not read")
 
 
-def read_elements(path, cell=CELL) -> list:
-    """Element lines of the cell, as tokens, after its ports are checked."""
+def read_subckt(path, cell=CELL) -> tuple:
+    """Port tokens and element lines of one subckt, as tokens."""
     path = Path(path)
     try:
         lines = statements(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise BenchError(f"{path}: no such netlist") from None
-    except (UnicodeDecodeError, NetlistError) as error:
+    except UnicodeDecodeError:
+        raise BenchError(f"{path}: not UTF-8 text") from None
+    except NetlistError as error:
         raise BenchError(f"{path}: {error}") from None
 
     starts = [index for index, tokens in enumerate(lines)
@@ -119,34 +122,44 @@ def read_elements(path, cell=CELL) -> list:
     if len(starts) != 1:
         raise BenchError(f"{path}: {len(starts)} definitions of {cell}, expected one")
     start = starts[0]
-    ports = tuple(token.upper() for token in lines[start][2:])
-    if ports != PORTS:
-        raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
 
     elements = []
     for tokens in lines[start + 1:]:
         keyword = tokens[0].lower()
         if keyword == ".ends":
-            return elements
+            return tuple(lines[start][2:]), elements
         if keyword.startswith("."):
             raise BenchError(f"{path}: {' '.join(tokens)} inside {cell}")
         elements.append(tokens)
     raise BenchError(f"{path}: {cell} has no .ends")
 
 
-def read_nets(path, cell=CELL) -> list:
-    """Internal nets of the cell, lower case, in order of first use."""
+def read_elements(path, cell=CELL) -> list:
+    """Element lines of the cell, as tokens, after its ports are checked."""
+    ports, elements = read_subckt(path, cell)
+    ports = tuple(token.upper() for token in ports)
+    if ports != PORTS:
+        raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    return elements
+
+
+def element_nets(path, elements) -> list:
+    """Nets of the element lines, lower case, in order of first use."""
     nets = []
-    for tokens in read_elements(path, cell):
+    for tokens in elements:
         try:
             found = _element_nets(tokens)
         except BenchError as error:
             raise BenchError(f"{path}: {error}") from None
         for net in found:
-            net = net.lower()
-            if net.upper() not in PORTS and net not in nets:
-                nets.append(net)
+            if net.lower() not in nets:
+                nets.append(net.lower())
+    return nets
 
+
+def read_nets(path, cell=CELL) -> list:
+    """Internal nets of the cell, lower case, in order of first use."""
+    nets = [net for net in element_nets(path, read_elements(path, cell)) if net.upper() not in PORTS]
     missing = [node for node in STORAGE if node not in nets]
     if missing:
         raise BenchError(f"{path}: {cell} has no storage node {', '.join(missing)}")
@@ -389,9 +402,29 @@ def figures(results: list, left: list) -> dict:
     }
 
 
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def by_hand(config: str, bench: str) -> str:
+    """Help text on running a strike bench by hand, through sign-off or bare."""
+    return "\n".join([
+        "Sign-off runs this bench at each of its corners. To run it by hand at one corner,",
+        "from the root of the project:",
+        "",
+        f"  signoff sim {config} {bench} --corner tt_3p30V_27C --schematic",
+        "",
+        "Called bare, the module needs the SIGNOFF_* variables that sign-off sets for it,",
+        "which are SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RES,",
+        "SIGNOFF_CAP, SIGNOFF_HBT, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, and it",
+        "stops before any run when one of them is missing or wrong."])
+
+
 def main(argv=None, environ=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m vaultflop.strike.dicedfs_strike",
-                                     description=f"Strike every internal net of {CELL} at one condition.")
+    parser = entry.Parser(prog="python -m vaultflop.strike.dicedfs_strike",
+                          description=f"Strike every internal net of {CELL} at one condition.",
+                          epilog=by_hand("signoff/benches.toml", "dicedfs_strike"),
+                          formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice workers at once")
     options = parser.parse_args(argv)
@@ -431,4 +464,5 @@ def main(argv=None, environ=None) -> int:
 
 
 if __name__ == "__main__":
+    children.stop_on_signals()
     sys.exit(main())

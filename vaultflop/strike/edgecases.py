@@ -2,7 +2,6 @@
 # edgecases.py  Strikes before a clock edge of vf_dicedfs_1
 # ============================================================================
 
-import argparse
 import sys
 import textwrap
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from vaultflop import children, entry
 from vaultflop.characterize.measure import MeasureError, crossing as directed_crossing
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import diffusion, engine
@@ -258,6 +258,11 @@ def run_case(case: Case, netlist, net=None, limits=LIMITS, runs=RUNS, use: engin
     condition = read_condition(case, limits)
 
     folder = Path(runs) / f"{case.name}_{netlist.stem}_{net}"
+    try:
+        entry.writable_folder(folder, "--runs")
+        entry.kit()
+    except entry.EntryError as error:
+        raise BenchError(str(error)) from None
     made = deck(case, netlist, net, condition, use)
     waves = engine.simulate(folder, case.name, made)
     figures = measure(case, net, waves, condition.vdd)
@@ -265,8 +270,8 @@ def run_case(case: Case, netlist, net=None, limits=LIMITS, runs=RUNS, use: engin
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description=f"One strike before a clock edge of {CELL}.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description=f"One strike before a clock edge of {CELL}.")
     parser.add_argument("--netlist", type=Path, required=True, help=f"netlist that defines {CELL}")
     parser.add_argument("--case", required=True, choices=sorted(CASES))
     parser.add_argument("--net", help="struck net, db for r23 and mx1 for r24 unless given")
@@ -288,4 +293,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    children.stop_on_signals()
     sys.exit(main())

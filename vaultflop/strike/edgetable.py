@@ -14,11 +14,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from vaultflop import children, entry
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import diffusion, edge
 from vaultflop.strike.engine import let_charge_fc
 from vaultflop.strike.edge import CELL, EDGES, STATES, State, Strike
 from vaultflop.strike.environment import BenchError
+from vaultflop.strike.progress import Progress
 from vaultflop.strike.recovery import rst_table
 
 GENERATOR = "vaultflop.strike.edgetable"
@@ -155,9 +157,15 @@ class Scan:
         self.copies = 0
         self.strikes = 0
         self.left = []       # (condition label, strike) on a drain type that the net does not have
+        self.progress = Progress("edge table", "transients")
 
-    def _gather(self, jobs: list) -> list:
-        return edge.gather(self.pool, jobs)
+    def _gather(self, jobs: list, phase: str) -> list:
+        """Results of the jobs, each counted at its condition as it ends."""
+        labels = [job[2].label for job in jobs]
+        for label in self.conditions:
+            self.progress.expect(label, labels.count(label), phase)
+        counted = [(self.progress.counted, label, 1, *job) for label, job in zip(labels, jobs)]
+        return edge.gather(self.pool, counted)
 
     def _folder(self, condition, edge_name, state) -> Path:
         return self.runs / condition.folder / f"{edge_name}_{state.name}"
@@ -166,14 +174,14 @@ class Scan:
         jobs = [(edge.run_levels, self.netlist, condition, state, edge_name, self.nets,
                  self._folder(condition, edge_name, state) / "levels", min(offsets), max(offsets))
                 for condition in self.conditions.values() for edge_name in self.edges for state in self.states]
-        for job, levels in zip(jobs, self._gather(jobs)):
+        for job, levels in zip(jobs, self._gather(jobs, "levels")):
             _, _, condition, state, edge_name, *_ = job
             self.levels[condition.label, edge_name, state] = levels
             self.retried += levels.retried
         self.transients += len(jobs)
         self.copies += len(jobs)
 
-    def run(self, groups: dict) -> None:
+    def run(self, groups: dict, phase: str) -> None:
         """Strikes grouped by (condition, edge, state, offset), each group in transients of its own."""
         jobs, keys = [], []
         for (label, edge_name, state, offset), strikes in groups.items():
@@ -189,7 +197,7 @@ class Scan:
             return edge.timing(offset, condition.settle_ns).stop * (len(batch) + 1)
         order = sorted(range(len(jobs)), key=lambda index: -length(jobs[index]))
         jobs, keys = [jobs[index] for index in order], [keys[index] for index in order]
-        for batch_keys, results in zip(keys, self._gather(jobs)):
+        for batch_keys, results in zip(keys, self._gather(jobs, phase)):
             self.retried += results[0].retried
             for point, result in zip(batch_keys, results):
                 if point in self.results:
@@ -207,7 +215,7 @@ class Scan:
                 kept, left = levels.strikes(self.nets, offset, self.netlist.types)
                 groups[label, edge_name, state, offset] = kept
                 self.left += [(label, strike) for strike in left]
-        self.run(groups)
+        self.run(groups, "grid")
 
         fails = {}
         for (key, offset), result in self.results.items():
@@ -220,7 +228,7 @@ class Scan:
             group = groups.setdefault((key.condition, key.edge, key.state, offset), [])
             if key.strike not in group:
                 group.append(key.strike)
-        self.run(groups)
+        self.run(groups, "refinement")
         return {(key, offset): self.results[key, offset].verdict != "pass" for key, offset in asks}
 
     def failing(self, key, window) -> list:
@@ -466,8 +474,8 @@ def _state(text: str) -> State:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description=f"Edge table of {CELL}: strikes timed around the clock edges.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description=f"Edge table of {CELL}: strikes timed around the clock edges.")
     parser.add_argument("--netlist", type=Path, default=ROOT / "cells" / f"{CELL}.spice",
                         help="schematic netlist of the cell")
     parser.add_argument("--out", type=Path, required=True, help="reStructuredText fragment to write")
@@ -490,17 +498,20 @@ def main(argv=None) -> int:
         netlist = edge.read_netlist(options.netlist)
         nets = netlist.nets if options.nets is None else edge.check_nets(netlist, options.nets)
         conditions = edge.read_conditions(options.limits, options.conditions)
+        for path in (options.out, options.out.with_suffix(".csv")):
+            entry.writable_file(path, "--out")
+        entry.writable_folder(runs, "--runs")
+        entry.kit()
         states = list(dict.fromkeys(options.states))
         edges = list(dict.fromkeys(options.edges))
         table, windows = scan(netlist, conditions, states, edges, nets, runs, options.jobs)
         command = shlex.join(["python", "-m", GENERATOR, *argv])
         text = document(table, windows, command, options.out, nets == netlist.nets)
-    except (BenchError, SimulationError) as error:
+    except (BenchError, SimulationError, entry.EntryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     elapsed = time.monotonic() - started
 
-    options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(text, encoding="utf-8")
     options.out.with_suffix(".csv").write_text(windows_csv(table, windows), encoding="utf-8")
     (runs / "strikes.csv").write_text(strikes_csv(table), encoding="utf-8")
@@ -519,4 +530,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    children.stop_on_signals()
     sys.exit(main())

@@ -9,7 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from vaultflop import entry
 from vaultflop.characterize.corners import PROCESSES, Corner, CornerError, read_corners
+
+ROOT   = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "vaultflop.limits.toml"
 
 
 class BenchError(RuntimeError):
@@ -18,6 +22,8 @@ class BenchError(RuntimeError):
 
 def variable(environ, name) -> str:
     value = environ.get(name, "").strip()
+    if not value and name.startswith("SIGNOFF_"):
+        raise BenchError(f"{name} is not set, as sign-off sets it (--help gives the signoff sim command)")
     if not value:
         raise BenchError(f"{name} is not set")
     return value
@@ -148,7 +154,9 @@ def header_values(path: Path) -> dict:
     return values
 
 
-def read_condition(environ) -> Signoff:
+def read_condition(environ, limits=LIMITS) -> Signoff:
+    """The condition that sign-off hands a bench, checked against the corners of the limits file,
+    and the bench's run folder, proved writable, before any run."""
     corner = variable(environ, "SIGNOFF_CORNER")
     process = variable(environ, "SIGNOFF_PROCESS")
     if process not in PROCESSES:
@@ -175,5 +183,18 @@ def read_condition(environ) -> Signoff:
     if abs(values["temp"] - temp) > 1e-9:
         raise BenchError(f"SIGNOFF_HEADER gives .temp {values['temp']:g}, SIGNOFF_TEMP {temp:g}")
     model = _model(values, f"SIGNOFF_HEADER {header}")
+
+    try:
+        known = entry.corner(corner, read_corners(limits), "SIGNOFF_CORNER")
+    except (CornerError, entry.EntryError) as error:
+        raise BenchError(str(error)) from None
+    if known.process != process or abs(known.vdd - vdd) > 1e-9:
+        raise BenchError(f"SIGNOFF_CORNER {corner} is process {known.process} at {known.vdd:g} V in {limits}, "
+                         f"but SIGNOFF_PROCESS and SIGNOFF_VDD give {process} at {vdd:g} V")
+    try:
+        entry.writable_folder(folder, "SIGNOFF_DIR")
+        entry.kit()
+    except entry.EntryError as error:
+        raise BenchError(str(error)) from None
     condition = Condition(Corner(corner, process, vdd, temp, *sections), model[:-1], model[-1][1], header)
     return Signoff(condition, netlist, folder)

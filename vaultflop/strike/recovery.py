@@ -2,7 +2,6 @@
 # recovery.py  Recovery and disturbance tables of vf_dicedfs_1
 # ============================================================================
 
-import argparse
 import hashlib
 import itertools
 import os
@@ -17,9 +16,11 @@ from pathlib import Path
 
 import numpy as np
 
+from vaultflop import children, entry
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.netlist.spice import NetlistError, canonical, statements
 from vaultflop.strike import engine, environment
+from vaultflop.strike.progress import Progress
 from vaultflop.strike.environment import BenchError, read_limits
 from vaultflop.strike.states import stored_levels
 
@@ -869,15 +870,16 @@ def check_edge_table(document_path, fragment: str, netlist_path) -> None:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description=f"Recovery and disturbance tables of {CELL}.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description=f"Recovery and disturbance tables of {CELL}.")
     parser.add_argument("--netlist", type=Path, default=ROOT / "cells" / f"{CELL}.spice",
                         help="schematic netlist of the cell")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "vaultflop.limits.toml",
                         help="locked limits file with the corners")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "recovery", help="folder for run folders")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "recovery.rst", help="document to write")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice workers at once")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice workers at once, %(default)s by default (the cores this process may use)")
     options = parser.parse_args(argv)
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -887,17 +889,25 @@ def main(argv=None) -> int:
         design = flop_design()
         check_design(netlist, design)
         conditions = read_conditions(options.limits)
-    except RecoveryError as error:
+        entry.writable_file(options.out, "--out")
+        entry.writable_folder(options.runs, "--runs")
+        entry.kit()
+    except (RecoveryError, entry.EntryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     jobs = [(netlist, design, condition, state, options.runs / condition.folder / f"state{index}")
             for condition in conditions for index, state in enumerate(design.states)]
 
+    # two transients a job, the recovery runs and the disturbance runs
+    progress = Progress("recovery", "transients")
+    for condition in conditions:
+        progress.expect(condition.label, 2 * len(design.states))
+
     started = time.monotonic()
     recovery, disturbance, failed = {}, {}, False
     with ThreadPoolExecutor(max_workers=min(options.jobs, len(jobs))) as pool:
-        futures = [pool.submit(study_job, *job) for job in jobs]
+        futures = [pool.submit(progress.counted, job[2].label, 2, study_job, *job) for job in jobs]
         for future in futures:
             try:
                 recovered, disturbed = future.result()
@@ -921,7 +931,6 @@ def main(argv=None) -> int:
     critical = critical_glitches(rows, table, design.storage)
 
     command = shlex.join(["python", "-m", GENERATOR, *argv])
-    options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(document(netlist, command, design, conditions, table, rows, critical,
                                     2 * len(jobs), pairs), encoding="utf-8")
 
@@ -944,4 +953,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    children.stop_on_signals()
     sys.exit(main())

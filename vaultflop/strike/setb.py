@@ -25,6 +25,7 @@ import numpy as np
 
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import diffusion, engine
+from vaultflop.strike.dicedfs_strike import element_nets, read_subckt
 from vaultflop.strike.engine import strike_source
 from vaultflop.strike.environment import BenchError, Condition, Signoff, read_condition
 from vaultflop.strike.states import stored_levels as logic_levels
@@ -117,37 +118,12 @@ def struck(types: dict, drains=DRAINS) -> tuple:
 
 def subckt_ports(path: Path, cell: str) -> list:
     """Port order of one subckt, with the nets that the bench reaches checked."""
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise BenchError(f"no netlist {path} for {cell}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports, body = None, []
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if ports is None:
-            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-                ports = [word for word in words[2:] if "=" not in word]
-        elif words[0].lower() == ".ends":
-            break
-        else:
-            body.append(words)
-    if ports is None:
-        raise BenchError(f"{path} holds no subckt {cell}")
+    ports, elements = read_subckt(path, cell)
+    ports = [port for port in ports if "=" not in port]
     if sorted(port.upper() for port in ports) != sorted(PORTS[cell]):
         raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS[cell])}")
 
-    nets = {word for words in body for word in words[1:]}
+    nets = element_nets(path, elements)
     absent = [name for name in NETS[cell] if name not in nets]
     if absent:
         raise BenchError(f"{path}: {cell} has no net {', '.join(absent)}")

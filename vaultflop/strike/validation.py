@@ -2,7 +2,6 @@
 # validation.py  Prepared strike engine against the kit's subcircuits
 # ============================================================================
 
-import argparse
 import csv
 import hashlib
 import io
@@ -15,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from vaultflop import children, entry
 from vaultflop.characterize.ngspice import SimulationError
 from vaultflop.strike import edge, engine
 from vaultflop.strike.environment import BenchError, Condition, Signoff, read_limits
@@ -494,10 +494,17 @@ def report(items, differences: list, command: str) -> str:
 # Command
 # ----------------------------------------------------------------------------
 
+def netlists_present(items) -> None:
+    """Every netlist that the items and the reference checksums read is there."""
+    for netlist in netlists_of(items):
+        if not (ROOT / netlist).is_file():
+            raise BenchError(f"no netlist {ROOT / netlist}, which the validation set reads")
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description="Run the strike engine's validation set and compare engines.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description="Run the strike engine's validation set and compare engines.")
     parser.add_argument("--make-set", action="store_true", help=f"write {SET.relative_to(ROOT)} and stop")
     parser.add_argument("--reference", action="store_true",
                         help=f"run the kit engine and write {REFERENCE.relative_to(ROOT)}")
@@ -507,23 +514,46 @@ def main(argv=None) -> int:
     options = parser.parse_args(argv)
     if options.jobs < 1:
         parser.error("--jobs must be at least 1")
+
     if options.make_set:
+        try:
+            entry.writable_file(SET, "validation set")
+            if not WINDOWS.is_file():
+                raise BenchError(f"no window table {WINDOWS}")
+        except (BenchError, entry.EntryError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
         write_set(make_set())
         print(f"wrote {SET}")
         return 0
 
+    # Outputs, kit and inputs
     try:
+        entry.writable_folder(options.runs, "run folder --runs")
+        if options.reference:
+            entry.writable_file(REFERENCE, "reference result file")
+        else:
+            entry.writable_file(options.out, "report --out")
+        entry.kit()
         items = read_set()
+        netlists_present(items)
+        conditions_of(items, LIMITS)
+        if not options.reference:
+            reference, sums = read_results(REFERENCE)
+            check_sums(items, sums)
+    except (BenchError, entry.EntryError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    try:
         if options.reference:
             started = time.monotonic()
-            results = run_set(items, options.runs, engine.KIT, options.jobs)
+            results = run_set(items, options.runs, engine.KIT, options.jobs, LIMITS)
             write_results(items, results, engine.KIT, REFERENCE)
             print(f"{len(items)} items with the kit engine in {time.monotonic() - started:.0f} s; wrote {REFERENCE}")
             return 0
-        reference, sums = read_results(REFERENCE)
-        check_sums(items, sums)
         started = time.monotonic()
-        results = run_set(items, options.runs, engine.PREPARED, options.jobs)
+        results = run_set(items, options.runs, engine.PREPARED, options.jobs, LIMITS)
         elapsed = time.monotonic() - started
         differences = compare(items, results, reference)
     except (BenchError, SimulationError) as error:
@@ -540,4 +570,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    children.stop_on_signals()
     sys.exit(main())

@@ -2,7 +2,6 @@
 # compare.py  Typical figures of our cells against the kit's
 # ============================================================================
 
-import argparse
 import os
 import re
 import sys
@@ -14,6 +13,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.tokenized import ParserError
 from liberty.types import EscapedString, select_cell, select_pin, select_timing_table
+
+from vaultflop import entry
 
 GENERATOR = "vaultflop.views.compare"
 KIT_LIB = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
@@ -134,9 +135,10 @@ def check_conventions(path: Path, group) -> None:
             raise CompareError(f"{path}: {key} is {value}, and the comparison needs {expected}")
 
     # Liberty scales every transition by this factor, and the default is 1.
-    derate = group.get_attributes("slew_derate_from_library")
-    if derate and float(plain(derate[0])) != 1:
-        raise CompareError(f"{path}: slew_derate_from_library is {plain(derate[0])}, and the comparison needs 1")
+    if group.get_attributes("slew_derate_from_library"):
+        derate = number(path, group, "slew_derate_from_library", "the library")
+        if derate != 1:
+            raise CompareError(f"{path}: slew_derate_from_library is {derate:g}, and the comparison needs 1")
 
 
 def corner_of(path: Path, group) -> str:
@@ -441,8 +443,8 @@ def kit_default() -> Path:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description="Compare our typical Liberty with the kit's and write the document.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description="Compare our typical Liberty with the kit's and write the document.")
     parser.add_argument("--lib", required=True, type=Path, help="our typical Liberty")
     parser.add_argument("--kit-lib", type=Path, help="the kit's typical Liberty (default: under $PDK_ROOT)")
     parser.add_argument("--before", type=Path,
@@ -451,15 +453,15 @@ def main(argv=None) -> int:
     options = parser.parse_args(argv)
 
     try:
+        entry.writable_file(options.out, "document --out")
         ours = read(options.lib)
         kit = read(options.kit_lib or kit_default())
         before = read(options.before) if options.before else None
         text = render(ours, kit, options.lib.as_posix(), options.out.name, before)
-    except CompareError as error:
+    except (CompareError, entry.EntryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_bytes(text.encode("utf-8"))
     print(f"{options.out}: {len(PAIRS)} cell pairs")
     return 0

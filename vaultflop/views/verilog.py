@@ -2,12 +2,12 @@
 # verilog.py  Verilog models with specify delays from Liberty
 # ============================================================================
 
-import argparse
 import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from vaultflop import entry
 from vaultflop.characterize.logic import Function, LogicError
 
 GENERATOR = "vaultflop.views.verilog"
@@ -93,23 +93,23 @@ def module(name, inputs, outputs, source) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
-                                     description="Write Verilog cell models from the typical Liberty.")
+    parser = entry.Parser(prog=f"python -m {GENERATOR}",
+                          description="Write Verilog cell models from the typical Liberty.")
     parser.add_argument("--lib", required=True, type=Path, help="typical Liberty file")
     parser.add_argument("--out", required=True, type=Path, help="folder for CELL.v")
     parser.add_argument("cells", nargs="*", metavar="CELL", help="cells to write, default every cell")
     options = parser.parse_args(argv)
 
     try:
+        entry.writable_folder(options.out, "Verilog folder --out")
         cells = {cell[0]: cell for cell in read_cells(options.lib)}
         missing = [name for name in options.cells if name not in cells]
         if missing:
             raise ViewError(f"{options.lib} has no cell {', '.join(missing)}")
-    except ViewError as error:
+    except (ViewError, entry.EntryError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    options.out.mkdir(parents=True, exist_ok=True)
     for name in options.cells or sorted(cells):
         (options.out / f"{name}.v").write_text(module(*cells[name], options.lib.as_posix()), encoding="utf-8")
     return 0

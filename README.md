@@ -1,6 +1,8 @@
 # vaultflop
 
-vaultflop is a library of radiation-hardened 3.3 V standard cells for the IHP SG13G2 process. Every transistor is a thick-oxide sg13_hv_nmos or sg13_hv_pmos, and the cells sit in a row template of their own (site vf_hv_site, 0.48 by 7.14 um) that does not abut the kit's sg13g2_stdcell rows. The central cell is vf_dicedfs_1, a DICE flip-flop whose asynchronous set is split into two paths, S1 and S2, each reaching only its own half of the DICE. The library is proved inside vf_csr16, a 16-bit control and status register placed and routed in OpenROAD.
+vaultflop is a library of radiation-hardened 3.3 V standard cells for the IHP SG13G2 process. Every transistor is a thick-oxide sg13_hv_nmos or sg13_hv_pmos, and the cells sit in a row template of their own (site vf_hv_site, 0.48 by 7.14 um) that does not abut the kit's sg13g2_stdcell rows. The central cell is vf_dicedfs_1, a DICE flip-flop whose asynchronous set is split into two paths, S1 and S2, each reaching only its own half of the DICE.
+
+Five cells are drawn and characterised today: vf_inv_1, vf_buf_4, vf_tie, vf_tap and vf_fill_1 (section 3). vf_dicedfs_1 has a schematic, its testbenches and its strike studies, and no layout yet. The other cells of the release are planned, and so is vf_csr16, a 16-bit control and status register in which the library is to be placed and routed in OpenROAD to prove the row cells. `make block` stops with a message until that block is built.
 
 ## 1. Setting up
 
@@ -11,7 +13,7 @@ make          # venvs, netlists, layouts, LEF, extraction, Liberty and Verilog u
 make check    # pytest, then signoff run signoff/vaultflop.toml
 ```
 
-The machine must provide Python 3.11, the SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`. `make` creates two virtual environments from pinned requirement files: `.venv` (klayout, numpy, pytest and the Liberty reader liberty-parser) and `.venv-hdl` (hdl21 and ihp-hdl21 7.0.0, which write the schematics). If hdl21 does not install or fails to netlist a cell, the plain SPICE writer in `vaultflop/netlist/spice.py` takes over and writes the same file.
+The machine must provide Python 3.11, the SG13G2 kit under `$PDK_ROOT` (the folder that holds `ihp-sg13g2`), and these programs on `PATH`: `make`, `signoff`, `klayout`, `magic`, `netgen`, `ngspice`, `iverilog` and `vvp` (the Verilog tests), `patch` (the planted-fault tests), `git` and `rsync`. `.ci/run` installs `make`, `patch`, `git` and `rsync` with apt when they are missing and stops with a message when any other is absent. `make` creates two virtual environments from pinned requirement files: `.venv` (klayout, numpy, pytest and the Liberty reader liberty-parser) and `.venv-hdl` (hdl21 and ihp-hdl21 7.0.0, which write the schematics). If hdl21 does not install or fails to netlist a cell, the plain SPICE writer in `vaultflop/netlist/spice.py` takes over and writes the same file.
 
 ## 2. Sign-off
 
@@ -51,7 +53,13 @@ Each cell has two independent descriptions, so that LVS compares two sources and
 | verilog/NAME.v           | committed Verilog model, written from the typical Liberty      |
 | vaultflop/template.py    | every number of the row template, with its kit rule            |
 
-The stick format and the template are described in `doc/template.rst`. All builds write under `build/`. `make update` copies the netlists, LEF, Liberty and Verilog files and the kit comparison to their committed paths, and CI never runs it, so a stale committed view fails the `rebuilt` check.
+The stick format and the template are described in `doc/template.rst`. All builds write under `build/`. The GDS of each drawn cell is `build/gds/NAME.gds`, and the LEF is `build/lef/NAME.lef`. A cell is opened in KLayout with the kit's technology and layer colours by
+
+```
+klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt \
+        -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/vf_inv_1.gds
+```
+ `make update` copies the netlists, LEF, Liberty and Verilog files and the kit comparison to their committed paths, and CI never runs it, so a stale committed view fails the `rebuilt` check.
 
 ## 5. Documents
 
@@ -70,7 +78,14 @@ The stick format and the template are described in `doc/template.rst`. All build
 
 ## 6. Benches and studies
 
-`signoff run` runs the specification's own benches. The set-input strike bench `python -m vaultflop.strike setb` strikes the set tree of vf_csr16 in front of one vf_dicedfs_1 at the six strike conditions. Until vf_dicedfs_1 is drawn it runs on the schematic. The edge bench `python -m vaultflop.strike edge` strikes the nets of the latch that closes at each clock edge, 0.60 and 0.55 ns before it, in the four states of Q and D, and likewise runs on the schematic. Each call of either bench runs the one condition that sign-off hands it.
+`signoff run` runs the specification's own benches, and two of them are the project's strike benches of vf_dicedfs_1. The set-input strike bench setb_strike (`vaultflop/strike/setb.py`) strikes the set tree of vf_csr16 in front of one vf_dicedfs_1. The edge bench strike_edge (`vaultflop/strike/edgebench.py`) strikes the nets of the latch that closes at each clock edge, 0.60 and 0.55 ns before it, in the four states of Q and D. Until vf_dicedfs_1 is drawn both run on the schematic. Sign-off runs each at the six strike conditions and hands it one condition a call through its `SIGNOFF_*` variables, so a bench is run by hand through sign-off, here at the three temperatures of the typical corner:
+
+```
+signoff sim signoff/vaultflop.toml setb_strike --corner tt_3p30V_27C --schematic
+signoff sim signoff/vaultflop.toml strike_edge --corner tt_3p30V_27C --schematic
+```
+
+On two cores the first took 1 min 44 s and the second 14 min when these commands were run for this section. `python -m vaultflop.strike setb --help` and `edge --help` give the same commands and list the variables that a bare call needs.
 
 Every strike run strikes a net only with a drain type that the net has: N+ where the source or drain of an NMOS touches it, P+ where a PMOS does, read from the netlist by `vaultflop/strike/diffusion.py`. The stack node between two NMOS of a writer is never struck as a P+ drain, because no such strike can happen in the cell. Each bench prints how many strikes it left out by this rule, by net and drain type.
 
@@ -84,4 +99,4 @@ Two more sets of runs are made while designing and are not part of CI:
 | `.venv/bin/python -m vaultflop.strike.recovery`                        | doc/recovery.rst        |
 | `.venv/bin/python -m vaultflop.strike.edgetable --netlist FILE --out doc/edge/NAME.rst` | doc/edge/NAME.rst and NAME.csv |
 
-The first runs the testbenches of `benches/` through `signoff sim signoff/benches.toml` at the three corners, in about 20 minutes with the corners side by side. The second measures the recovery tables at six conditions. The third strikes every internal net around both clock edges at six conditions, for the schematic and for the known-bad cell `tests/cases/vf_dicedfs_1_single_copy.spice`, and the recovery document includes both tables. Every document carries the checksum of the netlist it was made on, and a test fails when the committed schematic no longer matches the recovery or edge tables. `.venv/bin/python -m vaultflop.strike.edgecases --netlist FILE --case r23|r24` runs one of the two strikes before a clock edge that upset the known-bad cell.
+The first runs the testbenches of `benches/` through `signoff sim signoff/benches.toml` at the three corners, in about 20 minutes with the corners side by side. The second measures the recovery tables at six conditions. The third strikes every internal net around both clock edges at six conditions, for the schematic and for the known-bad cell `tests/cases/vf_dicedfs_1_single_copy.spice`, and the recovery document includes both tables. Each prints its progress on stderr, the runs done of the total at each condition, and each checks its output folders, the kit and its inputs before the first run. Ctrl-C or SIGTERM ends a study together with its ngspice runs. Every document carries the checksum of the netlist it was made on, and a test fails when the committed schematic no longer matches the recovery or edge tables or the testbench results. `.venv/bin/python -m vaultflop.strike.edgecases --netlist FILE --case r23|r24` runs one of the two strikes before a clock edge that upset the known-bad cell.
