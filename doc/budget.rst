@@ -9,14 +9,15 @@ vaultflop CI budget
 CI must finish within 60 minutes on a machine of two cores, and the target is
 50 minutes. ``.ci/run`` prints the wall time of each stage and the number of
 cores it saw. The measured figures below come from one run of ``.ci/run`` on
-a fresh clone of main at commit 98668ce, with an empty HOME, on this
+a fresh clone of main at commit 1e652d5, with an empty HOME, on this
 project's machine restricted to two cores (``taskset -c 4,5``), on
-2026-12-21, with other runs on other cores of the machine for part of its
-length. It passed, and its three stages took 2054 s together (venvs 75 s,
-build 67 s, check 1912 s), 34.2 minutes, within the limit and the target. The
-check stage holds pytest (187 s, 692 tests) and ``signoff run``, and the edge
-bench strike_edge takes most of the latter: 1,928 strikes in 3043 s of one
-core in its six calls, 25.4 minutes on two cores.
+2026-12-21. It passed, and its three stages took 2010 s together (venvs
+80 s, build 62 s, check 1868 s), 33.5 minutes, within the limit and the
+target. The check stage holds pytest (243 s, 844 tests) and ``signoff run``,
+and the edge bench strike_edge takes most of the latter: 1,928 strikes in
+2858 s of one core in its six calls, 23.8 minutes on two cores. The run at
+commit 98668ce, which section 2 takes its calls from, passed in 34.2 minutes
+with 692 tests and 3043 s of one core for strike_edge.
 
 That commit strikes a net only with a drain type that the net has (the
 architecture, section 8.3). The run at commit 648ec55, before the strike
@@ -32,19 +33,24 @@ bench run side by side.
 1. Measured stages
 ==================
 
-The table below gives each stage as the run at commit 98668ce measured it.
+The table below gives each stage as the run at commit 1e652d5 measured it.
 
 ========================================================  ==========  ==================================
 Stage                                                     Figure      Contents of the run
 ========================================================  ==========  ==================================
-venvs                                                     75 s        two virtual environments
-cells, extract, characterisation of 5 cells               67 s        characterisation 57 s
-pytest                                                    187 s       692 tests
+venvs                                                     80 s        two virtual environments
+cells, extract, characterisation of 5 cells               62 s        the five drawn cells
+pytest                                                    243 s       844 tests
 signoff drawn, logic, liberty, arcs of 5 cells            about 3 min from the sign-off schedule
-strike_edge, 6 conditions                                 25.4 min    3043 s of one core in six calls
-setb_strike, 6 conditions                                 2.5 min     6 calls of 40 to 57 s
-total                                                     34.2 min    the run at commit 98668ce
+strike_edge, 6 conditions                                 23.8 min    2858 s of one core in six calls
+setb_strike, 6 conditions                                 2.5 min     6 calls of 48 to 55 s
+total                                                     33.5 min    the run at commit 1e652d5
 ========================================================  ==========  ==================================
+
+The pytest stage grew by 152 tests against the run at commit 98668ce. Most of
+them start a command line and read its one error line. One runs the edge
+table for 12 transients, and two end the recovery study and the edge table by
+a signal while their ngspice runs are going.
 
 2. Strike rate
 ==============
@@ -180,10 +186,10 @@ faults                                              200     3.2       1.7
 total                                                       163       117
 ==================================================  ======  ========  ========
 
-The landed stages took 34.2 minutes on two cores in the run at commit 98668ce.
-The strike_edge row is now measured with the drain-type rule, 1,928 strikes
-as the plan counted, and it takes 25.4 minutes on the schematic at this day's
-rate. The plan does not fit at either rate: the total is about 163 minutes at
+The landed stages took 33.5 minutes on two cores in the run at commit 1e652d5.
+The strike_edge row is measured with the drain-type rule, 1,928 strikes as
+the plan counted, and it took 25.4 minutes on the schematic at the rate of
+the run at commit 98668ce and 23.8 minutes in the run at commit 1e652d5. The plan does not fit at either rate: the total is about 163 minutes at
 the measured rate and 117 at the plan's, where the plan found about 112. The
 remaining cuts of the plan (the characteriser's step rule and 2 by 2
 constraint tables) and a measured rate from each stage as it lands remain the
