@@ -291,23 +291,33 @@ def wait_for_end(process) -> tuple:
 
 
 def test_children_are_ended_with_the_command(tmp_path):
+    # Each child leaves a sleep in a process group of its own, as signoff sim
+    # does with its ngspice runs.
+    child = ["python3", "-c", "import subprocess, time; subprocess.Popen(['sleep', '1000'], process_group=0); "
+             "time.sleep(1000)"]
     script = ("import threading, time\n"
               "from vaultflop import children\n"
               "children.stop_on_signals()\n"
               "for _ in range(3):\n"
-              "    threading.Thread(target=children.run, args=(['sleep', '1000'],), daemon=True).start()\n"
+              f"    threading.Thread(target=children.run, args=({child!r},), daemon=True).start()\n"
               "while children.running() < 3:\n"
               "    time.sleep(0.01)\n"
-              "print('running', flush=True)\n"
               "time.sleep(1000)\n")
     process = subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    sleepers = wait_for_children(process, "sleep", 3)
+    starters = wait_for_children(process, "python3", 3)
+    sleepers = []
+    for _ in range(POLLS):
+        sleepers = [pid for starter in starters for pid in children_of(starter) if name_of(pid) == "sleep"]
+        if len(sleepers) == 3:
+            break
+        time.sleep(POLL)
+    assert len(sleepers) == 3
     process.send_signal(signal.SIGTERM)
     _, error = wait_for_end(process)
     assert process.returncode == 128 + signal.SIGTERM
     assert "stopped by SIGTERM: 3 child processes ended" in error
-    assert not any(alive(pid) for pid in sleepers)
+    assert not any(alive(pid) for pid in starters + sleepers)
 
 
 def test_no_child_starts_after_a_stop(tmp_path):

@@ -5,10 +5,11 @@
 """
 Every ngspice run and every `signoff sim` call of the project starts here, in
 a session of its own, and stays on a list until it ends. A command that calls
-stop_on_signals() ends on SIGTERM or SIGINT (Ctrl-C) by killing the process
-group of every child on the list, then exits with 128 plus the signal's
-number. Without this, SIGTERM ends the Python process alone and leaves its
-ngspice runs going.
+stop_on_signals() ends on SIGTERM or SIGINT (Ctrl-C) by killing the session
+of every child on the list, then exits with 128 plus the signal's number.
+Without this, SIGTERM ends the Python process alone and leaves its ngspice
+runs going. A session and not a process group is killed, because signoff sim
+puts its own ngspice runs in groups of their own.
 
 Signal handlers run in the main thread only, and worker threads start most
 children, so a child started between the handler's look at the list and its
@@ -28,6 +29,7 @@ import subprocess
 import sys
 import threading
 import time
+from pathlib import Path
 
 WAIT_ROUNDS = 200       # rounds of the handler's wait for threads that are starting a child
 WAIT_ROUND  = 0.005     # s a round
@@ -43,11 +45,27 @@ class Stopped(RuntimeError):
     """A child was asked for after a stop signal."""
 
 
+def _session(leader: int) -> list:
+    """Processes of the session that a child leads, read from /proc."""
+    members = []
+    for folder in Path("/proc").iterdir():
+        if not folder.name.isdigit():
+            continue
+        try:
+            fields = (folder / "stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            continue
+        if int(fields[3]) == leader:
+            members.append(int(folder.name))
+    return members
+
+
 def _kill(process: subprocess.Popen) -> None:
-    try:
-        os.killpg(process.pid, signal.SIGKILL)
-    except (ProcessLookupError, PermissionError):
-        pass
+    for pid in [process.pid, *_session(process.pid)]:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
 
 
 def run(command: list, **options) -> subprocess.CompletedProcess:
@@ -85,7 +103,7 @@ def running() -> int:
 
 
 def stop(signum: int) -> int:
-    """Kill every listed child's process group, and return how many were killed."""
+    """Kill every listed child's session, and return how many children were killed."""
     _stop.set()
     main = threading.get_ident()
     for _ in range(WAIT_ROUNDS):
