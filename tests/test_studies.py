@@ -269,9 +269,10 @@ def name_of(pid: int) -> str:
         return ""
 
 
-def wait_for_children(process, wanted: str, count: int) -> list:
+def wait_for_children(process, wanted, count: int) -> list:
+    """Children of the process named wanted, or of any name for None, once count of them run."""
     for _ in range(POLLS):
-        found = [pid for pid in children_of(process.pid) if name_of(pid) == wanted]
+        found = [pid for pid in children_of(process.pid) if wanted is None or name_of(pid) == wanted]
         if len(found) >= count:
             return found
         if process.poll() is not None:
@@ -293,7 +294,7 @@ def wait_for_end(process) -> tuple:
 def test_children_are_ended_with_the_command(tmp_path):
     # Each child leaves a sleep in a process group of its own, as signoff sim
     # does with its ngspice runs.
-    child = ["python3", "-c", "import subprocess, time; subprocess.Popen(['sleep', '1000'], process_group=0); "
+    child = [sys.executable, "-c", "import subprocess, time; subprocess.Popen(['sleep', '1000'], process_group=0); "
              "time.sleep(1000)"]
     script = ("import threading, time\n"
               "from vaultflop import children\n"
@@ -305,7 +306,7 @@ def test_children_are_ended_with_the_command(tmp_path):
               "time.sleep(1000)\n")
     process = subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    starters = wait_for_children(process, "python3", 3)
+    starters = wait_for_children(process, None, 3)
     sleepers = []
     for _ in range(POLLS):
         sleepers = [pid for starter in starters for pid in children_of(starter) if name_of(pid) == "sleep"]
