@@ -323,7 +323,7 @@ def test_children_are_ended_with_the_command(tmp_path):
 
 def test_no_child_starts_after_a_stop(tmp_path):
     script = ("from vaultflop import children\n"
-              "children.stop(15)\n"
+              "children.stop()\n"
               "try:\n"
               "    children.run(['true'])\n"
               "except children.Stopped as error:\n"

@@ -61,7 +61,7 @@ def _session(leader: int) -> list:
 
 
 def _kill(process: subprocess.Popen) -> None:
-    for pid in [process.pid, *_session(process.pid)]:
+    for pid in {process.pid, *_session(process.pid)}:
         try:
             os.kill(pid, signal.SIGKILL)
         except (ProcessLookupError, PermissionError):
@@ -102,7 +102,7 @@ def running() -> int:
         return len(_children)
 
 
-def stop(signum: int) -> int:
+def stop() -> int:
     """Kill every listed child's session, and return how many children were killed."""
     _stop.set()
     main = threading.get_ident()
@@ -124,7 +124,7 @@ def _handler(signum, frame) -> None:
         _deferred.append(signum)
         _stop.set()
         return
-    killed = stop(signum)
+    killed = stop()
     name = signal.Signals(signum).name
     sys.stdout.flush()
     print(f"stopped by {name}: {killed} child processes ended", file=sys.stderr, flush=True)

@@ -67,8 +67,7 @@ def kit(environ=None) -> Path:
     for needed in (ngspice / ".spiceinit", ngspice / "models" / "cornerMOShv.lib"):
         if not needed.is_file():
             raise EntryError(f"PDK_ROOT {root}: the kit has no {needed.relative_to(folder)}")
-    if shutil.which("ngspice", path=environ.get("PATH")) is None:
-        raise EntryError("ngspice is not on PATH")
+    tool("ngspice", environ)
     return folder
 
 
