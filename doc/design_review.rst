@@ -357,10 +357,10 @@ pulls X2 and X4 through NMOS devices, and the set lines also drive the
 master's data copy, so that a transparent master is set through its own
 writers. One reviewer who had no part in the design was given the brief and
 the changed sections, and probed them with a DICE flip-flop of their own
-sizes. The two faults below were then reproduced on the project's schematic
-at tt and 27 C with the cases of the testbench ``benches/dicedfs_edge.sp``.
+sizes. E1 and E2 below were then reproduced on the project's schematic at
+tt and 27 C with the cases of the testbench ``benches/dicedfs_edge.sp``.
 Before the fix 19 of its 40 copies ended with Q = 1, and after it none did.
-The circuit was fixed as the table gives.
+The circuit was fixed for E1 and E2 as the table gives.
 
 .. list-table::
    :header-rows: 1
@@ -402,6 +402,13 @@ The circuit was fixed as the table gives.
      - The testbench dicedfs_edge, as for E1, and the set testbench
        dicedfs_set, which measures the supply current held in set with
        CLK low.
+   * - E3
+     - A SET_B tree glitch while D falls within about one glitch width
+       before a rising CLK edge keeps Q = 1, because S1 and SET_B hold
+       master X3 and X4 against their writers.
+     - high
+     - Open.
+     - Pending row vaultflop:spec:setb_strike_upsets.
 
 
 5. Review at the clock edge

@@ -11,9 +11,11 @@ set, built from two DICE latches of sg13_hv_nmos and sg13_hv_pmos devices.
 Its set reaches the DICE through two paths, S1 and S2, each forcing only its
 own half of each latch, and S2 passes a pulse-width filter inside the cell. A
 glitch on SET_B from a strike on the set tree of vf_csr16 therefore forces
-half 1 alone, which recovers, while a real set drives both halves. This
-document gives the circuit as it stands in the schematic
-(``vaultflop/cells/vf_dicedfs_1.py``). The layout follows in a later issue.
+half 1 alone, which recovers, while a real set drives both halves. This fails
+while D falls within about one glitch width before a rising edge of CLK, and
+the bit then keeps Q = 1 (section 2.3). This document gives the circuit as it
+stands in the schematic (``vaultflop/cells/vf_dicedfs_1.py``). The layout
+follows in a later issue.
 
 1. Function and pins
 ====================
@@ -34,7 +36,9 @@ VSS      supply     ground
 The master latch is transparent while CLK is low and the slave while CLK is
 high. SET_B forces both latches, because a slave set alone would be
 overwritten by a transparent master. A set pulse shorter than the filter's
-rejection width (section 5) forces half 1 only and leaves Q unchanged.
+rejection width (section 5) forces half 1 only and leaves Q unchanged. Such a
+pulse also blocks a falling D, so a bit whose D falls within about one pulse
+width before a rising edge of CLK keeps Q = 1.
 
 2. Circuit
 ==========
@@ -115,8 +119,11 @@ X1 opens while SET_B and late are both low, which is the condition that
 asserts S2 (two NMOS devices in parallel, gated by SET_B and late). A glitch
 on one line then moves only the node that it pulls down. The node whose
 pull-down it cuts holds its level, because both of its keepers are off while
-the master holds 0. In a real set the master is set through its keepers and
-no node is held against a writer.
+the master holds 0. While D falls in the transparent master, the cut of
+master X3 holds it at 1 against its writer and S1 holds master X4 low, so a
+rising edge of CLK during the glitch closes the master on the old value. In a
+real set the master is set through its keepers and no node is held against a
+writer.
 
 The delay line has two inverting stages. The first rises slowly through a
 stack of four 0.5 um PMOS devices into a PMOS load capacitor, and the second
@@ -242,7 +249,10 @@ bisection steps between 0 and 8 ns, so it is resolved to 31 ps. The filter
 delay is measured from SET_B falling to S2 rising, both at VDD/2, with SET_B
 held low. The table below gives the figures of ``signoff sim
 signoff/vaultflop.toml setb_strike --schematic`` on the committed schematic,
-at the six strike conditions.
+at the six strike conditions. Its strikes hold D static at 1 with the
+flip-flop holding 0, and the Upsets column counts those only. A tree strike
+while D falls within about one glitch width before a rising edge of CLK fails
+(section 2.3).
 
 =========  =====  ======  =======  =========  ======  ======  ========
 Corner     Temp   Upsets  Glitch   Rejection  Margin  Filter  SET_B pin
