@@ -404,7 +404,7 @@ The circuit was fixed for E1 and E2 as the table gives.
        CLK low.
    * - E3
      - A SET_B tree glitch while D falls within about one glitch width
-       before a rising CLK edge keeps Q = 1, because S1 and SET_B hold
+       before a rising CLK edge keeps Q = 1, because SET_B and S1 hold
        master X3 and X4 against their writers.
      - high
      - Open.
